@@ -1,0 +1,1 @@
+"""Peplex receiver front end: design scripts, measurements and production trim."""
