@@ -1,0 +1,84 @@
+* Peplex LNTA: core, bias, RFIN DC return, CS input coupling and output DC blocks
+.subckt lnta rfin outcg outcs ibn vdd vss
+xcore rfin cgg csg casg dcg dcs vdd vss lnta_core
+
+* CG p-well to deep n-well junction, about 20 x 12 um around the CG device
+xdpw rfin vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=240 perim=64
+
+* reference: ibn (50 uA) through a 1/40 copy of the return sink
+* gm/ID 10 at L 0.35 -> 11.6 uA/um (tt table), 4.3 um for 50 uA
+xnref ibn ibn nrefs vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.35 ad=1.25 as=1.25 pd=9.2 ps=9.2
+* 7.2 kOhm: 40 times the sink's 180 ohm, from the same 720 ohm unit
+xrref nrefs vss vss lnta_deg
+
+* RFIN DC return sink, 2 mA
+* gate filtered so that the reference's noise, multiplied by 40, never reaches RFIN
+xrsf ibn nsg vss sky130_fd_pr__res_high_po w=1.41 l=85.6
+xcsf nsg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+* L 0.35 for an output resistance above 5 kOhm with 180 ohm degeneration; 40 x the reference
+xsink rfin nsg nsinks vss sky130_fd_pr__nfet_01v8 w=172 l=0.35 nf=16 ad=49.9 as=49.9 pd=345 ps=345
+* 180 ohm: noise share about 0.22 of the source's, 0.36 V drop at tt
+xrsk1 nsinks vss vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xrsk2 nsinks vss vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xrsk3 nsinks vss vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xrsk4 nsinks vss vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+
+* PMOS mirror for the two replicas
+xnm2 pref ibn nm2s vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.35 ad=1.25 as=1.25 pd=9.2 ps=9.2
+xrm2 nm2s vss vss lnta_deg
+* gm/ID 12 at L 0.5 (tt table 1.6 uA/um), 31 um for 50 uA
+xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=0.5 ad=9 as=9 pd=62.6 ps=62.6
+xpcg cgrep pref vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=0.5 ad=9 as=9 pd=62.6 ps=62.6
+xpcs csrep pref vdd vdd sky130_fd_pr__pfet_01v8 w=62 l=0.5 ad=18 as=18 pd=124.6 ps=124.6
+
+* CG gate replica: 1/40 of the CG device at the same current density, its source held by 16 sink units
+* so that RFIN tracks the sink's own drop over corners (19 units, 0.62 V at tt)
+xcgr cgrep cgrep nx nx sky130_fd_pr__nfet_01v8 w=2.125 l=0.15 ad=0.62 as=0.62 pd=4.83 ps=4.83
+xrx nx nx10 vss lnta_deg
+xrx11 nx10 nx11 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xrx12 nx11 nx12 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xrx13 nx12 nx13 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xrx14 nx13 nx14 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xrx15 nx14 nx15 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xrx16 nx15 nx16 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xrx17 nx16 nx17 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xrx18 nx17 nx18 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xrx19 nx18 vss vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xrcgf cgrep cgg vss sky130_fd_pr__res_high_po w=1.41 l=85.6
+* CG gate decoupling, 10 pF
+xcgd cgg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+
+* CS gate replica: 1/60 of the CS device and its cascode at 100 uA; the replica's own cascode
+* holds its drain where the CS drain sits, because L 0.15 makes the current follow V_DS
+xcsr csrepd csrep vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xcasr csrep casg csrepd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb csrep csg vss sky130_fd_pr__res_high_po w=1.41 l=85.6
+* 7.2 pF against the CS device's 0.43 pF; bottom plate on the gate side
+xcc rfin csg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+
+* cascode gate at 0.72 VDD, 20 uA
+xrc1 vdd casg vss sky130_fd_pr__res_high_po w=1.41 l=107.4
+xrc2 casg vss vss sky130_fd_pr__res_high_po w=1.41 l=281
+xccas casg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* CG phase equaliser: (R_CG || mixer) C_eq matches Rs C_RFIN
+xceq dcg vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+* output DC blocks, bottom plates on the mixer side: 27 pF CG, 79 pF CS
+xdbg dcg outcg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15
+xdbs dcs outcs sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44
+.ends lnta
+
+* ten 720 ohm units in series
+.subckt lnta_deg top bottom vss
+xr1 top n1 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xr2 n1 n2 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xr3 n2 n3 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xr4 n3 n4 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xr5 n4 n5 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xr6 n5 n6 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xr7 n6 n7 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xr8 n7 n8 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xr9 n8 n9 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+xr10 n9 bottom vss sky130_fd_pr__res_high_po w=5.73 l=11.43
+.ends lnta_deg
