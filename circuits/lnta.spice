@@ -67,6 +67,10 @@ xceq dcg vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * output DC blocks, bottom plates on the mixer side: 27 pF CG, 79 pF CS
 xdbg dcg outcg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15
 xdbs dcs outcs sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44
+* bottom plates to substrate, 12.4 aF/um2 of metal3; the kit's MIM model leaves them out
+cbpg outcg vss 0.17p
+cbps outcs vss 0.49p
+cbpc csg vss 45f
 .ends lnta
 
 * ten 720 ohm units in series

@@ -1,0 +1,62 @@
+"""CG-device noise rejection after the production trim, on transistors in transient.
+
+A current tone across the CG device (drain to source, where its channel noise flows)
+and an equal current tone into RFIN run together at separate IFs; the rejection is
+the ratio of their I-output amplitudes.  The trim and the measurement run with the
+canceller off (CEN low), as on the tester.
+"""
+
+import sys
+
+import frontend as fe
+from peplex.session import Session
+from peplex.spicetester import SpiceTester
+from peplex.tone import db
+from peplex.trim import trim
+
+TEST_TONE = fe.open_circuit(-40)
+CURRENT = 10e-6
+IF_CG = 25e6
+IF_INPUT = 31.25e6
+LONG_WINDOW = 160e-9
+
+
+def rejection(session, code):
+    fe.set_params(session, dict(fe.trim_params(code), a_rf=0.0, a_cg=CURRENT, a_in=CURRENT))
+    time, waves = fe.transient(session, fe.SETTLE + LONG_WINDOW, ["outip", "outin"])
+    window = (fe.SETTLE, fe.SETTLE + LONG_WINDOW)
+    from_cg, from_input = (abs(fe.tones(time, waves, fe.IQ[:1], f, *window)[0]) for f in (IF_CG, IF_INPUT))
+    return db(from_input / from_cg)
+
+
+def main():
+    env = fe.environment()
+    workdir = fe.Path(env["dir"])
+    # current tones: across the CG device and into RFIN
+    extra = "\n".join([
+        f"icg xdut.xlnta.dcg rfin dc 0 sin(0 {{a_cg}} {fe.F_LO + IF_CG:g} 0 0 0)",
+        f"iin 0 rfin dc 0 sin(0 {{a_in}} {fe.F_LO + IF_INPUT:g} 0 0 0)",
+        ".param a_cg=0 a_in=0",
+    ])
+    params = {"a_rf": TEST_TONE, "p_cen": 0}
+    deck = fe.receiver(env, "cgnr trim and rejection", params, extra=extra)
+    with Session(deck, workdir, name="cgnr") as session:
+        tester = SpiceTester(session, [f"p_{pin}" for pin in fe.TRIM_PINS], fe.F_IF, fe.SETTLE, fe.WINDOW,
+                             ("tcgp", "tcgn"), ("tcsp", "tcsn"))
+        result = trim(tester)
+        fe.emit("trim_code", result.code)
+        fe.emit("mismatch_before_db", result.before_db)
+        fe.emit("mismatch_after_db", result.after_db)
+        fe.emit("rejection_db", rejection(session, result.code))
+        if env["corner"] == "ss" and not env["seed"]:
+            fe.emit("rejection_trim0_db", rejection(session, 0))
+            fe.emit("rejection_trim15_db", rejection(session, 15))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:
+        print(f"cgnr failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,218 @@
+"""Whole-receiver testbench: deck assembly, stimuli and figures for the command benches."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from peplex import solve  # noqa: E402
+from peplex.session import Session  # noqa: E402
+from peplex.tone import tone  # noqa: E402
+
+F_LO = 500e6
+F_IF = 25e6
+F_RF = F_LO + F_IF
+F_LEAK = 600e6
+F_LEAK_IF = F_LEAK - F_LO
+WINDOW = 80e-9
+SETTLE = 40e-9
+RS = 50.0
+
+
+def open_circuit(dbm):
+    """Open-circuit amplitude of a 50 ohm source that makes `dbm` available."""
+    return 2 * math.sqrt(2 * RS * 10 ** ((dbm - 30) / 10))
+
+
+TONE = open_circuit(-60)        # 0.632 mV; the available source voltage is half of it
+LEAK = open_circuit(-20)        # 63.2 mV
+REPLICA = open_circuit(-10)     # 0.2 V at the unterminated REPLICA pin
+LEAK_PHASE = 0.0                # leakage in phase with the replica
+
+CODE_PINS = ["cis", "ci4", "ci3", "ci2", "ci1", "ci0", "cqs", "cq4", "cq3", "cq2", "cq1", "cq0"]
+TRIM_PINS = ["trim3", "trim2", "trim1", "trim0"]
+OUTPUTS = ["outip", "outin", "outqp", "outqn", "tcgp", "tcgn", "tcsp", "tcsn"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """Corner settings and paths that signoff hands a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("run this bench through signoff; missing " + ", ".join(missing))
+    settings = {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in names}
+    settings["vdd"] = float(settings["vdd"])
+    settings["temp"] = float(settings["temp"])
+    settings["seed"] = os.environ.get("SIGNOFF_SEED", "")
+    return settings
+
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+
+
+def subckt_names(text):
+    return {match.group(1).lower() for line in text.splitlines() if (match := SUBCKT.match(line))}
+
+
+def upper_levels(netlist_path, files):
+    """The given circuit files, less every subcircuit that signoff's netlist already holds."""
+    provided = subckt_names(Path(netlist_path).read_text())
+    kept = []
+    for name in files:
+        text = (ROOT / "circuits" / name).read_text()
+        skipping = False
+        for line in text.splitlines():
+            match = SUBCKT.match(line)
+            if match:
+                skipping = match.group(1).lower() in provided
+            if not skipping:
+                kept.append(line)
+            if ENDS.match(line):
+                skipping = False
+    return "\n".join(kept) + "\n"
+
+
+def header(env, title, files):
+    return "\n".join([title,
+                      f".include {env['header']}",
+                      f".include {env['netlist']}",
+                      upper_levels(env["netlist"], files)])
+
+
+def code_params(code_i, code_q, cen=1):
+    levels = solve.pins(code_i, code_q)
+    params = {f"p_{pin}": levels[pin] for pin in CODE_PINS}
+    params["p_cen"] = cen
+    return params
+
+
+def trim_params(code):
+    return {f"p_{pin}": (code >> (3 - k)) & 1 for k, pin in enumerate(TRIM_PINS)}
+
+
+def receiver(env, title, params, lo=True, extra=""):
+    """The whole macro with its board-side stimuli and pin loads.
+
+    RF (tone plus leakage), replica and the four LO phases come through 50 ohm; the
+    tone, leakage and replica amplitudes and every code pin are parameters, so that a
+    session can change them with alterparam and reset.
+    """
+    values = {"a_rf": 0.0, "a_leak": 0.0, "a_rep": 0.0, "p_cen": 0}
+    values.update({f"p_{pin}": 0 for pin in CODE_PINS + TRIM_PINS})
+    values.update(params)
+    lines = [header(env, title, ["lnta.spice", "peplex.spice"])]
+    lines.append(".param " + " ".join(f"{k}={v}" for k, v in values.items()))
+    lines += [
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        # antenna: tone and leakage in one 50 ohm source, DC-blocked on the board
+        f"vrf rfs1 0 dc 0 ac {{a_rf}} sin(0 {{a_rf}} {F_RF:g} 0 0 0)",
+        f"vleak rfs2 rfs1 dc 0 ac {{a_leak}} {LEAK_PHASE:g} sin(0 {{a_leak}} {F_LEAK:g} 0 0 {LEAK_PHASE:g})",
+        "rsrc rfs2 rfb 50",
+        "cboard rfb rfin 1n",
+        f"vrep reps 0 dc 0 ac {{a_rep}} sin(0 {{a_rep}} {F_LEAK:g} 0 0 0)",
+        "rrep reps replica 50",
+    ]
+    period = 1 / F_LO
+    for phase in range(4):
+        if lo:
+            lines.append(f"vlo{phase} los{phase} 0 pulse(0 {{vdd}} {phase * period / 4:.4g} 50p 50p "
+                         f"{period / 4 - 50e-12:.4g} {period:.4g})")
+        else:
+            lines.append(f"vlo{phase} los{phase} 0 {{vdd*{1 if phase == 0 else 0}}}")
+        lines.append(f"rlo{phase} los{phase} lo{phase} 50")
+    for pin in ["cen"] + CODE_PINS + TRIM_PINS:
+        lines.append(f"v{pin} {pin} 0 {{vdd*p_{pin}}}")
+    for pin in OUTPUTS:
+        lines.append(f"cl{pin} {pin} 0 1p")
+    lines.append("xdut vdd vss rfin replica lo0 lo1 lo2 lo3 cen " + " ".join(CODE_PINS) + " "
+                 + " ".join(TRIM_PINS) + " " + " ".join(OUTPUTS) + " peplex")
+    lines.append(extra)
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def set_params(session, params):
+    session.command("\n".join(f"alterparam {k}={v}" for k, v in params.items()) + "\nreset")
+
+
+def transient(session, stop, nodes, step=10e-12):
+    """One transient from the operating point; returns time and the named node voltages."""
+    vectors = [node if node.startswith("i(") else f"v({node})" for node in nodes]
+    session.command("save " + " ".join(vectors) + f"\ntran {step:g} {stop:g} 0 {step:g}")
+    time, waves, _ = session.waveforms(vectors)
+    return time, {node: waves[vector] for node, vector in zip(nodes, vectors)}
+
+
+def differential(waves, positive, negative):
+    return waves[positive] - waves[negative]
+
+
+def tones(time, waves, pairs, frequency, start=SETTLE, stop=SETTLE + WINDOW):
+    """Complex amplitude at `frequency` of each differential pair."""
+    return np.array([tone(time, differential(waves, p, n), frequency, start, stop) for p, n in pairs])
+
+
+IQ = [("outip", "outin"), ("outqp", "outqn")]
+
+
+def emit(name, value, unit=""):
+    if not np.isfinite(value):
+        raise BenchError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def ac_code(env, workdir, title="code solve from AC at RFIN"):
+    """Leakage-test code from the canceller's small-signal responses at RFIN, 600 MHz."""
+    deck = receiver(env, title, {"a_leak": LEAK, "a_rep": REPLICA, "p_cen": 1}, lo=False)
+    with Session(deck, workdir, name="acsolve") as session:
+        def rfin(code_i, code_q):
+            set_params(session, code_params(code_i, code_q))
+            session.command(f"ac lin 1 {F_LEAK:g} {F_LEAK:g}")
+            out = session.command("print v(rfin)")
+            match = re.search(r"v\(rfin\)\s*=\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)", out)
+            if not match:
+                raise BenchError(f"no AC value of v(rfin) in '{out.strip()[:200]}'")
+            return complex(float(match.group(1)), float(match.group(2)))
+        base = rfin(0, 0)
+        with_i = rfin(16, 0)
+        with_q = rfin(0, 16)
+        units = solve.axis_responses([base], [with_i], [with_q], 16, 16)
+        code = solve.solve([base], *units)
+        residual = rfin(*code)
+    return code, abs(base), abs(residual)
+
+
+def device(path, kind="n"):
+    model = "sky130_fd_pr__nfet_01v8" if kind == "n" else "sky130_fd_pr__pfet_01v8"
+    return f"@m.xdut.{path}.m{model}"
+
+
+def read_values(session, expressions):
+    """Print expressions at the current plot and return their values in order."""
+    values = []
+    for expression in expressions:
+        out = session.command(f"print {expression}")
+        match = re.search(r"=\s*([-+0-9.eE]+)", out)
+        if not match:
+            raise BenchError(f"ngspice printed no value for {expression}: '{out.strip()[:200]}'")
+        values.append(float(match.group(1)))
+    return values
+
+
+def headroom(session, path, kind="n"):
+    """V_DS - V_DSsat of one device at the present operating point."""
+    vds, vdsat = read_values(session, [f"{device(path, kind)}[vds]", f"{device(path, kind)}[vdsat]"])
+    return abs(vds) - abs(vdsat)

@@ -1,0 +1,70 @@
+"""Leakage: canceller code from measured axis responses at baseband, then the duplex run.
+
+Runs, all in one ngspice session: leakage alone with the canceller off, I axis at a
+known code, Q axis at a known code, the solved code, and the refined code with the
+-60 dBm tone added.  The leakage lands at 100 MHz on the I and Q outputs.
+"""
+
+import sys
+
+import numpy as np
+
+import frontend as fe
+from peplex import solve
+from peplex.session import Session
+from peplex.tone import db
+
+KNOWN = 16
+TRIM = 8
+NODES = ["outip", "outin", "outqp", "outqn", "i(vdd)"]
+
+
+def run(session, params):
+    fe.set_params(session, params)
+    time, waves = fe.transient(session, fe.SETTLE + fe.WINDOW, NODES)
+    leakage = fe.tones(time, waves, fe.IQ, fe.F_LEAK_IF)
+    window = (time >= fe.SETTLE)
+    supply = -np.trapezoid(waves["i(vdd)"][window], time[window]) / fe.WINDOW
+    return time, waves, leakage, supply
+
+
+def size(response):
+    return float(np.sqrt(np.sum(np.abs(response) ** 2)))
+
+
+def main():
+    env = fe.environment()
+    workdir = fe.Path(env["dir"])
+    base = {"a_leak": fe.LEAK, "a_rep": fe.REPLICA, "a_rf": 0.0}
+    base.update(fe.trim_params(TRIM))
+    deck = fe.receiver(env, "leak code solve and duplex run", dict(base, **fe.code_params(0, 0, cen=0)))
+    with Session(deck, workdir, name="leak") as session:
+        _, _, off, supply_off = run(session, dict(base, **fe.code_params(0, 0, cen=0)))
+        _, _, with_i, _ = run(session, dict(base, **fe.code_params(KNOWN, 0)))
+        _, _, with_q, _ = run(session, dict(base, **fe.code_params(0, KNOWN)))
+        units = solve.axis_responses(off, with_i, with_q, KNOWN, KNOWN)
+        first = solve.solve(off, *units)
+        _, _, residual, _ = run(session, dict(base, **fe.code_params(*first)))
+        final = solve.refine(first, residual, *units)
+        time, waves, leakage, supply = run(session, dict(base, a_rf=fe.TONE, **fe.code_params(*final)))
+        received = fe.tones(time, waves, fe.IQ, fe.F_IF)
+
+    fe.emit("first_code_i", first[0])
+    fe.emit("first_code_q", first[1])
+    fe.emit("first_rejection_db", db(size(off) / size(residual)))
+    fe.emit("code_i", final[0])
+    fe.emit("code_q", final[1])
+    fe.emit("axis_angle_deg", abs(np.degrees(np.angle(units[1][0] / units[0][0]))))
+    fe.emit("rejection_db", db(size(off) / size(leakage)))
+    fe.emit("duplex_gain_db", db(abs(received[0]) / (fe.TONE / 2)))
+    fe.emit("power_mw", supply * env["vdd"] * 1e3)
+    fe.emit("canceller_current_ma", (supply - supply_off) * 1e3)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:
+        print(f"leak failed: {error}", file=sys.stderr)
+        sys.exit(1)
