@@ -1,7 +1,8 @@
 * Peplex 4-phase passive current-mode mixer with its LO drivers
 .subckt mixer rf lo0 lo1 lo2 lo3 bip bin bqp bqn vdd vss params: wsw=21 wdrv=3
-* wsw: switch width, 1.07 kOhm um on-resistance at V_GS 1.4 V (tt), so 21 um for 50 ohm and 71 um for 15 ohm
-* wdrv: last driver NMOS width, about 1 um per 10 fF of switch gate (1 fF/um)
+* wsw: switch width; V_GS 1.4, V_DS 0.05 -> 48.6 uA/um (tt table), 1.03 kOhm um, so 21 um for 50 ohm
+* and 71 um for 15 ohm
+* wdrv: last driver NMOS width, about 1 um per 10 fF of switch gate (Cgg 1.0 fF/um in the same table row)
 xd0 lo0 g0 vdd vss mixer_driver wdrv={wdrv}
 xd1 lo1 g1 vdd vss mixer_driver wdrv={wdrv}
 xd2 lo2 g2 vdd vss mixer_driver wdrv={wdrv}
@@ -16,7 +17,8 @@ xs3 rf g3 bqn vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={0.29*wsw} as={0.29*
 
 * Two inverters keep the phase; fan-out of 3 from the LO pin's small load to the switch gate
 .subckt mixer_driver in out vdd vss params: wdrv=3
-* P/N width ratio 2.5 for equal rise and fall delay, which keeps the 25% duty cycle
+* P/N width ratio 2.5 for equal rise and fall delay, which keeps the 25% duty cycle: at V_GS 1.8,
+* V_DS 0.9 the tt tables give 452 uA/um (nfet) and 151 uA/um (pfet)
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w={0.83*wdrv} l=0.15 ad={0.24*wdrv} as={0.24*wdrv} pd={1.66*wdrv+0.58} ps={1.66*wdrv+0.58}
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w={0.33*wdrv} l=0.15 ad={0.096*wdrv} as={0.096*wdrv} pd={0.66*wdrv+0.58} ps={0.66*wdrv+0.58}
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w={2.5*wdrv} l=0.15 ad={0.725*wdrv} as={0.725*wdrv} pd={5*wdrv+0.58} ps={5*wdrv+0.58}

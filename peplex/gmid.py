@@ -5,7 +5,8 @@ the source and body tied.  Quantities are per micrometre of width so that a size
 read straight off the table:  W = I_D / (I_D/W).
 
     python3 -m peplex.gmid build/gmid           # write the tables
-    python3 -m peplex.gmid build/gmid nfet tt 0.15 0.6 12   # look one point up
+    python3 -m peplex.gmid build/gmid nfet tt 0.15 0.6 12   # look one point up by gm/ID
+    python3 -m peplex.gmid build/gmid nfet tt 0.15 0.05 vgs=1.4   # or by V_GS (switches)
 """
 
 import csv
@@ -21,7 +22,7 @@ DEVICES = {
     "pfet": "sky130_fd_pr__pfet_01v8",
 }
 LENGTHS = [0.15, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0]
-DRAIN_VOLTS = [0.3, 0.6, 0.9]
+DRAIN_VOLTS = [0.05, 0.3, 0.6, 0.9]
 WIDTH = 10.0
 COLUMNS = ["l_um", "vds", "vgs", "id_per_w", "gm_id", "gds_id", "cgg_per_w", "ft_ghz", "vth", "vdsat"]
 PARAMS = ["gm", "gds", "cgg", "vth", "vdsat"]
@@ -134,13 +135,29 @@ def lookup(rows, length, vds, gm_id):
     return result
 
 
+def at_gate(rows, length, vds, vgs):
+    """Interpolate a table at a given V_GS (for switches, where gm/ID means little)."""
+    points = sorted((r for r in rows if abs(r["l_um"] - length) < 1e-9 and abs(r["vds"] - vds) < 1e-9),
+                    key=lambda r: r["vgs"])
+    if not points:
+        raise ValueError(f"no table for L = {length} um and V_DS = {vds} V")
+    if not points[0]["vgs"] <= vgs <= points[-1]["vgs"]:
+        raise ValueError(f"V_GS {vgs} is outside the table")
+    key = np.array([r["vgs"] for r in points])
+    return {name: float(np.interp(vgs, key, np.array([r[name] for r in points]))) for name in COLUMNS}
+
+
 def main(argv):
     if len(argv) == 2:
         write_tables(argv[1])
         return 0
     if len(argv) == 7:
-        outdir, device, corner, length, vds, gm_id = argv[1:]
-        point = lookup(load(outdir, device, corner), float(length), float(vds), float(gm_id))
+        outdir, device, corner, length, vds, value = argv[1:]
+        rows = load(outdir, device, corner)
+        if value.startswith("vgs="):
+            point = at_gate(rows, float(length), float(vds), float(value[4:]))
+        else:
+            point = lookup(rows, float(length), float(vds), float(value))
         for name in COLUMNS:
             print(f"{name:10s} {point[name]:.4g}")
         return 0

@@ -1,0 +1,37 @@
+# Peplex: tables, tests and sign-off runs
+PYTHON ?= python3
+VENV := build/venv
+CONFIG := signoff/peplex.toml
+
+.PHONY: all venv tables test leak rx signoff clean
+
+all: test
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.done
+
+build/gmid/.done: peplex/gmid.py peplex/spice.py
+	$(PYTHON) -m peplex.gmid build/gmid
+	touch $@
+
+tables: build/gmid/.done
+
+test: venv tables
+	$(VENV)/bin/python -m pytest -q tests
+
+# the whole receiver at tt: leakage cancelled and the -60 dBm tone received
+leak: tables
+	signoff sim $(CONFIG) leak --corner tt
+
+rx: tables
+	signoff sim $(CONFIG) rx --corner tt
+
+signoff: tables
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
