@@ -1,0 +1,70 @@
+Peplex canceller, one unit cell per axis over a replica cycle
+
+* RFIN level follows the corner, keyed on the supply
+.param rfin_dc = {vdd < 1.75 ? 0.5 : (vdd > 1.85 ? 0.75 : 0.6)}
+.param sign = 0
+
+vsup vdd 0 {vdd}
+
+* bias currents from the constant-gm reference
+ibp ibp 0 50u
+ibn vdd ibn 50u
+
+* code +1 on both axes, then -1 on both axes
+vcen cen 0 {vdd}
+vcis cis 0 {sign*vdd}
+vcqs cqs 0 {sign*vdd}
+vci0 ci0 0 {vdd}
+vcq0 cq0 0 {vdd}
+vci1 ci1 0 0
+vci2 ci2 0 0
+vci3 ci3 0 0
+vci4 ci4 0 0
+vcq1 cq1 0 0
+vcq2 cq2 0 0
+vcq3 cq3 0 0
+vcq4 cq4 0 0
+
+xdut replica rfin cen cis ci4 ci3 ci2 ci1 ci0 cqs cq4 cq3 cq2 cq1 cq0 ibp ibn vdd 0 canceller
+
+* -10 dBm available from 50 ohm, 0.2 V open-circuit amplitude
+vrep src 0 dc 0 sin(0 0.2 600e6)
+rrep src replica 50
+
+* RFIN stand-in, the 50 ohm antenna in parallel with the CG input
+vrfin rfsrc 0 {rfin_dc}
+rrfin rfsrc rfin 25
+crfin rfin 0 1p
+
+.control
+* no cascode is left in the cell, so only tails and pair are stacked
+save v(rfin) v(xdut.xi0.xstack.t1) v(xdut.xi0.xstack.t2) v(xdut.xi0.s1) v(xdut.xi0.s2)
++ v(xdut.xq0.xstack.t1) v(xdut.xq0.xstack.t2) v(xdut.xq0.s1) v(xdut.xq0.s2)
++ @m.xdut.xi0.xstack.xmt1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xi0.xstack.xmt2.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xi0.xstack.xmn.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xi0.xstack.xmf.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xq0.xstack.xmt1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xq0.xstack.xmt2.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xq0.xstack.xmn.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xq0.xstack.xmf.msky130_fd_pr__pfet_01v8[vdsat]
+let tail_margin = 10
+let pair_margin = 10
+foreach polarity 0 1
+  alterparam sign = $polarity
+  reset
+  * keep only the last replica cycle, after eleven cycles of settling
+  tran 5p 20n 18.333n
+  if length(v(rfin)) < 100
+    echo "cell1: transient returned too few points"
+    quit 1
+  end
+  foreach axis i q
+    let tail_near = v(xdut.x{$axis}0.xstack.t1) - v(xdut.x{$axis}0.s1) - abs(@m.xdut.x{$axis}0.xstack.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
+    let tail_far = v(xdut.x{$axis}0.xstack.t2) - v(xdut.x{$axis}0.s2) - abs(@m.xdut.x{$axis}0.xstack.xmt2.msky130_fd_pr__pfet_01v8[vdsat])
+    let pair_near = v(xdut.x{$axis}0.s1) - v(rfin) - abs(@m.xdut.x{$axis}0.xstack.xmn.msky130_fd_pr__pfet_01v8[vdsat])
+    let pair_far = v(xdut.x{$axis}0.s2) - abs(@m.xdut.x{$axis}0.xstack.xmf.msky130_fd_pr__pfet_01v8[vdsat])
+    let tail_margin = min(tail_margin, min(vecmin(tail_near), vecmin(tail_far)))
+    let pair_margin = min(pair_margin, min(vecmin(pair_near), vecmin(pair_far)))
+  end
+end
+echo "tail_margin_v = $&tail_margin"
+echo "pair_margin_v = $&pair_margin"
+.endc
+.end
