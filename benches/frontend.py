@@ -83,7 +83,10 @@ def upper_levels(netlist_path, files):
     return "\n".join(kept) + "\n"
 
 
-def header(env, title, files):
+def header(env, title, files=None):
+    """Title, corner, signoff's cells and every other subcircuit of circuits/."""
+    if files is None:
+        files = sorted(path.name for path in (ROOT / "circuits").glob("*.spice"))
     return "\n".join([title,
                       f".include {env['header']}",
                       f".include {env['netlist']}",
@@ -111,7 +114,7 @@ def receiver(env, title, params, lo=True, extra=""):
     values = {"a_rf": 0.0, "a_leak": 0.0, "a_rep": 0.0, "p_cen": 0}
     values.update({f"p_{pin}": 0 for pin in CODE_PINS + TRIM_PINS})
     values.update(params)
-    lines = [header(env, title, ["lnta.spice", "peplex.spice"])]
+    lines = [header(env, title)]
     lines.append(".param " + " ".join(f"{k}={v}" for k, v in values.items()))
     lines += [
         "vdd vdd 0 {vdd}",
@@ -150,7 +153,8 @@ def set_params(session, params):
 def transient(session, stop, nodes, step=10e-12):
     """One transient from the operating point; returns time and the named node voltages."""
     vectors = [node if node.startswith("i(") else f"v({node})" for node in nodes]
-    session.command("save " + " ".join(vectors) + f"\ntran {step:g} {stop:g} 0 {step:g}")
+    # a little past the window, so that its last point is inside the data
+    session.command("save " + " ".join(vectors) + f"\ntran {step:g} {stop + 20 * step:g} 0 {step:g}")
     time, waves, _ = session.waveforms(vectors)
     return time, {node: waves[vector] for node, vector in zip(nodes, vectors)}
 

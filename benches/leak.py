@@ -2,7 +2,9 @@
 
 Runs, all in one ngspice session: leakage alone with the canceller off, I axis at a
 known code, Q axis at a known code, the solved code, and the refined code with the
--60 dBm tone added.  The leakage lands at 100 MHz on the I and Q outputs.
+-60 dBm tone added.  The leakage lands at 100 MHz on the I and Q outputs.  The two
+known codes take the signs that a small-signal solve at RFIN predicts, because the
+cells' gain differs between the signs of an axis.
 """
 
 import sys
@@ -35,14 +37,17 @@ def size(response):
 def main():
     env = fe.environment()
     workdir = fe.Path(env["dir"])
+    guess, _, _ = fe.ac_code(env, workdir)
+    known_i = -KNOWN if guess[0] < 0 else KNOWN
+    known_q = -KNOWN if guess[1] < 0 else KNOWN
     base = {"a_leak": fe.LEAK, "a_rep": fe.REPLICA, "a_rf": 0.0}
     base.update(fe.trim_params(TRIM))
     deck = fe.receiver(env, "leak code solve and duplex run", dict(base, **fe.code_params(0, 0, cen=0)))
     with Session(deck, workdir, name="leak") as session:
         _, _, off, supply_off = run(session, dict(base, **fe.code_params(0, 0, cen=0)))
-        _, _, with_i, _ = run(session, dict(base, **fe.code_params(KNOWN, 0)))
-        _, _, with_q, _ = run(session, dict(base, **fe.code_params(0, KNOWN)))
-        units = solve.axis_responses(off, with_i, with_q, KNOWN, KNOWN)
+        _, _, with_i, _ = run(session, dict(base, **fe.code_params(known_i, 0)))
+        _, _, with_q, _ = run(session, dict(base, **fe.code_params(0, known_q)))
+        units = solve.axis_responses(off, with_i, with_q, known_i, known_q)
         first = solve.solve(off, *units)
         _, _, residual, _ = run(session, dict(base, **fe.code_params(*first)))
         final = solve.refine(first, residual, *units)

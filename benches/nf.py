@@ -36,7 +36,7 @@ def bias_loads():
 
 def tia_deck(env):
     """tia_cg and tia_cs of the I path, with the combiner and the pin loads."""
-    lines = [fe.header(env, "nf: TIA and combiner noise at 25 MHz", ["tia.spice", "combiner.spice"]),
+    lines = [fe.header(env, "nf: TIA and combiner noise at 25 MHz"),
              "vdd vdd 0 {vdd}",
              "xbias vdd 0 ibn_l ibn_c ibp_c ibp_t0 ibp_t1 ibp_t2 ibp_t3 vcm bias",
              "xnl ibn_l ibn_l 0 0 sky130_fd_pr__nfet_01v8 w=4.3 l=0.35 ad=1.25 as=1.25 pd=9.2 ps=9.2",
@@ -86,7 +86,7 @@ def tia_figures(env, workdir):
 
 
 def lnta_deck(env, code, gains):
-    lines = [fe.header(env, "nf: LNTA and canceller noise at RF", ["lnta.spice"]),
+    lines = [fe.header(env, "nf: LNTA and canceller noise at RF"),
              ".param " + " ".join(f"{k}={v}" for k, v in fe.code_params(*code).items()),
              "vdd vdd 0 {vdd}",
              "xbias vdd 0 ibn_l ibn_c ibp_c ibp_t0 ibp_t1 ibp_t2 ibp_t3 vcm bias"]

@@ -31,7 +31,7 @@ def main():
         fe.emit("sink_rout_kohm", ((1 + gm * degeneration) / gds + degeneration) / 1e3)
         fe.emit("cg_gate_v", fe.read_values(session, ["v(xdut.xlnta.cgg)"])[0])
         fe.emit("cg_gate_driver_headroom_v", fe.headroom(session, "xlnta.xpcg", "p"))
-        currents = fe.read_values(session, [f"{fe.device(f'{mixer}.xs{k}')}[ids]"
+        currents = fe.read_values(session, [f"{fe.device(f'{mixer}.xs{k}')}[id]"
                                             for mixer in ("xmcg", "xmcs") for k in range(4)])
         fe.emit("tia_input_dc_ua", max(abs(value) for value in currents) * 1e6)
 

@@ -122,6 +122,18 @@ let pair = 1e6*abs(@m.xcsi_core.xmp1.msky130_fd_pr__pfet_01v8[id])
 echo "tail_vsd_min_v = $&vsd"
 echo "pair_current_ua = $&pair"
 echo "output_cm_v = $&v(outp_csi)"
+
+* Margins taken about a second operating point mean nothing, so stop unless every output
+* sits within 0.1 V of vcm.
+let cm_error = 0
+foreach t cgi cgq csi csq
+  let cm_error = max(cm_error, abs(v(outp_$t) - v(vcm)))
+  let cm_error = max(cm_error, abs(v(outn_$t) - v(vcm)))
+end
+if cm_error > 0.1
+  echo "error: a TIA output is $&cm_error V from vcm at the operating point"
+  quit 1
+end
 let high = v(vdd)
 set high = "$&high"
 

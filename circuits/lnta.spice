@@ -6,8 +6,8 @@ xcore rfin cgg csg casg dcg dcs vdd vss lnta_core
 xdpw rfin vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=240 perim=64
 
 * reference: ibn (50 uA) through a 1/40 copy of the return sink
-* gm/ID 10 at L 0.35 -> 11.6 uA/um (tt table), 4.3 um for 50 uA
-xnref ibn ibn nrefs vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.35 ad=1.25 as=1.25 pd=9.2 ps=9.2
+* gm/ID 10 -> 8.3 uA/um at L 0.5, V_DS 0.3 (tt table), 6 um for 50 uA
+xnref ibn ibn nrefs vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
 * 7.2 kOhm: 40 times the sink's 180 ohm, from the same 720 ohm unit
 xrref nrefs vss vss lnta_deg
 
@@ -15,9 +15,9 @@ xrref nrefs vss vss lnta_deg
 * gate filtered so that the reference's noise, multiplied by 40, never reaches RFIN
 xrsf ibn nsg vss sky130_fd_pr__res_high_po w=1.41 l=85.6
 xcsf nsg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
-* gm/ID 10 -> 11.6 uA/um at L 0.35, V_DS 0.3 (tt table), 172 um for 2 mA; L 0.35 keeps the output
+* gm/ID 10 -> 8.3 uA/um at L 0.5, V_DS 0.3 (tt table), 240 um for 2 mA; L 0.5 keeps the output
 * resistance above 5 kOhm with the 180 ohm degeneration
-xsink rfin nsg nsinks vss sky130_fd_pr__nfet_01v8 w=172 l=0.35 nf=16 ad=49.9 as=49.9 pd=345 ps=345
+xsink rfin nsg nsinks vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=16 ad=69.6 as=69.6 pd=481 ps=481
 * 180 ohm: noise share about 0.22 of the source's, 0.36 V drop at tt
 xrsk1 nsinks vss vss sky130_fd_pr__res_high_po w=5.73 l=11.43
 xrsk2 nsinks vss vss sky130_fd_pr__res_high_po w=5.73 l=11.43
@@ -25,7 +25,7 @@ xrsk3 nsinks vss vss sky130_fd_pr__res_high_po w=5.73 l=11.43
 xrsk4 nsinks vss vss sky130_fd_pr__res_high_po w=5.73 l=11.43
 
 * PMOS mirror for the two replicas, fed by a copy of xnref
-xnm2 pref ibn nm2s vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.35 ad=1.25 as=1.25 pd=9.2 ps=9.2
+xnm2 pref ibn nm2s vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xrm2 nm2s vss vss lnta_deg
 * gm/ID 11.2 -> 1.62 uA/um at L 0.5, V_DS 0.6 (tt table), 31 um for 50 uA
 xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=0.5 ad=9 as=9 pd=62.6 ps=62.6

@@ -27,7 +27,7 @@ class SpiceTester(Tester):
     def read(self):
         stop = self.settle + self.window
         nodes = [f"v({pin})" for pin in self.cg_pins + self.cs_pins]
-        self.session.command("save " + " ".join(nodes) + f"\ntran {self.step:g} {stop:g} 0 {self.step:g}")
+        self.session.command("save " + " ".join(nodes) + f"\ntran {self.step:g} {stop + 20 * self.step:g} 0 {self.step:g}")
         time, waves, _ = self.session.waveforms(nodes, name="tester")
         readings = []
         for positive, negative in (self.cg_pins, self.cs_pins):
