@@ -131,7 +131,7 @@ def lnta_noise(env, workdir, code, gains):
                 wanted = totals(names)
                 if "onoise_rsrc" not in wanted:
                     raise fe.BenchError("no noise listed for the antenna resistor")
-                _, values, _ = session.waveforms(["onoise_spectrum"] + wanted, name="noise")
+                _, values, _ = session.waveforms(["onoise_spectrum"] + wanted, name="noise", rows=1)
                 total = float(values["onoise_spectrum"][0]) ** 2
                 source = float(values["onoise_rsrc"][0]) ** 2
                 parts = [name for name in wanted if ".xcanc." in name or name == "onoise_rrep"]

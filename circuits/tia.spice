@@ -6,28 +6,31 @@
 * bias mirror
 * gm/ID 11 -> 1.77 uA/um at L 0.5, V_DS 0.9, tt table: unit W 7 for 12.5 uA
 xmpd ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* unit as xmpd, 24 units for the 300 uA tail
-xmpt common ibp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 m=24 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* unit as xmpd, 80 units for the 1 mA tail
+xmpt common ibp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 m=80 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * input pair
 * The bodies sit on the common source, so the body effect takes nothing from the tail's
 * headroom at ss, -40 C.
-* gm/ID 13 -> 2.05 uA/um at L 0.15, V_DS 0.6, tt table: 75 um for 150 uA
-xmp1 d1 inp common common sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 m=10 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* gm/ID 13.5 -> 1.83 uA/um at L 0.18, V_DS 0.6, tt table: 280 um for 500 uA
+xmp1 d1 inp common common sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=28 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * as xmp1
-xmp2 d2 inn common common sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 m=10 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmp2 d2 inn common common sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=28 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * first-stage loads
-* Seven units follow the CMFB diode xmnda and five the reference diode xmndb, so only
-* the difference of two units carries the CMFB correction.
-* gm/ID 8 -> 14.0 uA/um at L 0.5, V_DS 0.6, tt table: unit W 0.9 for 12.5 uA
-xmna1 d1 cma vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 m=7 ad=0.261 as=0.261 pd=2.38 ps=2.38
-* unit as xmna1
-xmnb1 d1 cmb vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 m=5 ad=0.261 as=0.261 pd=2.38 ps=2.38
-* unit as xmna1
-xmna2 d2 cma vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 m=7 ad=0.261 as=0.261 pd=2.38 ps=2.38
-* unit as xmna1
-xmnb2 d2 cmb vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 m=5 ad=0.261 as=0.261 pd=2.38 ps=2.38
+* The differential load is a pair of resistors, whose noise current 4kT/R is a fraction
+* of a current source's at the same drop and has no flicker part. The CMFB drives the
+* shared sink at cmn, and its noise there is common mode.
+* 1.0 kOhm for 0.5 V at 500 uA: R = 72.8 + 56.7 l at w 5.73
+xrl1 d1 cmn vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrl2 d2 cmn vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+* Every sink unit follows the CMFB diode xmnda, so the sink can fall to zero. A sink with a
+* floor above the tail current that is left when a high input common mode starves the
+* tail holds the outputs near 0.8 V, a second operating point.
+* gm/ID 8 -> 23.7 uA/um at L 0.25, V_DS 0.3, tt table: unit W 0.55 for 12.5 uA; 100
+* units rather than 80 because cmn sits 0.5 V below the diode's drain, fitted at tt for
+* an output common mode on vcm
+xmna cmn cma vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.25 m=100 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * second stage
 * gm/ID 10 -> 16.0 uA/um at L 0.25, V_DS 0.3, tt table: 31 um for 500 uA
@@ -35,42 +38,55 @@ xmno1 outp d1 vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.25 m=4 ad=2.262 as=2.262
 * as xmno1
 xmno2 outn d2 vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.25 m=4 ad=2.262 as=2.262 pd=16.18 ps=16.18
 * unit as xmpd, 40 units for 500 uA
-xmpo1 outp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 m=40 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* unit as xmpd, 40 units for 500 uA
-xmpo2 outn ibp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 m=40 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmpo1 outp pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 m=40 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* as xmpo1
+xmpo2 outn pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 m=40 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* output PMOS gate drive
+* The first-stage outputs also drive the output PMOS gates through xcp, which doubles the
+* second-stage transconductance above 0.5 MHz. The gates take their DC from ibp through
+* xrp, so the mirror still sets the output-stage current.
+* 1.8 pF against the 0.7 pF gate
+xcp1 d1 pg1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp2 d2 pg2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 137 kOhm for a 0.5 MHz corner
+xrp1 pg1 ibp vss sky130_fd_pr__res_high_po w=0.35 l=137
+xrp2 pg2 ibp vss sky130_fd_pr__res_high_po w=0.35 l=137
 
 * Miller compensation
-* R_z 400 ohm, twice 1/gm of xmno1, keeps the zero in the left half plane. C_c is only
-* 76 fF: the loop crosses above the 60 MHz feedback zero, where the input capacitance no
-* longer adds phase lag, and a larger C_c lowers the differential margin.
-xrz1 d1 z1 vss sky130_fd_pr__res_high_po w=1.41 l=0.53
-xcc1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xrz2 d2 z2 vss sky130_fd_pr__res_high_po w=1.41 l=0.53
-xcc2 z2 outn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* R_z 390 ohm and C_c 0.66 pF. The loop is hardest with a Q mixer's switches open, where
+* the input sees little but C_F and the feedback factor is near one.
+xrz1 d1 z1 vss sky130_fd_pr__res_high_po w=1.41 l=0.5
+xcc1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xrz2 d2 z2 vss sky130_fd_pr__res_high_po w=1.41 l=0.5
+xcc2 z2 outn sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * CMFB error amplifier
 * unit as xmpd, 8 units for 100 uA
 xmpct cmtail ibp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 m=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * gm/ID 12 -> 2.86 uA/um at L 0.15, V_DS 0.6, tt table: 17.5 um for 50 uA
-xmpca cma cms cmtail cmtail sky130_fd_pr__pfet_01v8 w=8.75 l=0.15 m=2 ad=2.54 as=2.54 pd=18.08 ps=18.08
+xmpca cma cms sa sa sky130_fd_pr__pfet_01v8 w=8.75 l=0.15 m=2 ad=2.54 as=2.54 pd=18.08 ps=18.08
 * as xmpca
-xmpcb cmb vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=8.75 l=0.15 m=2 ad=2.54 as=2.54 pd=18.08 ps=18.08
-* unit as xmna1, 4 units for 50 uA
-xmnda cma cma vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 m=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
-* unit as xmna1, 4 units for 50 uA
-xmndb cmb cmb vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 m=4 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmpcb cmb vcm sb sb sky130_fd_pr__pfet_01v8 w=8.75 l=0.15 m=2 ad=2.54 as=2.54 pd=18.08 ps=18.08
+* 3.35 kOhm (R = 525 + 471 l at w 0.69) cuts the pair's gm threefold for the 20:1 sink
+* mirror, which keeps the common-mode loop margin near that of the differential loop
+xrca cmtail sa vss sky130_fd_pr__res_high_po w=0.69 l=6
+xrcb cmtail sb vss sky130_fd_pr__res_high_po w=0.69 l=6
+* unit as xmna, 4 units for 50 uA
+xmnda cma cma vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.25 m=4 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* as xmnda, a matching load for xmpcb
+xmndb cmb cmb vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.25 m=4 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * start-up release
-* With both outputs at VDD the inputs follow through R_F and the pair is off, and the
-* first-stage loads hold d1 and d2 low, which is a stable state. The inverter trips once
-* cms rises past 0.8 to 1.0 V, and the pull-ups then turn the second stage on. At the
+* With both outputs at VDD the inputs follow through R_F and the pair is off. The CMFB
+* turns the sink off and nothing holds cmn, d1 and d2. The inverter trips once cms rises
+* past 0.8 to 1.0 V, and the pull-up then lifts cmn and turns the second stage on. At the
 * 0.4 V common mode both are off.
 * weak NMOS (L 0.5) against a short PMOS for a high trip point
 xmnsi release cms vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpsi release cms vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* well above the 125 uA that xmnb1 sinks while cms is high
-xmpsu1 d1 release vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpsu2 d2 release vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* strong enough to lift cmn against a sink still partly on
+xmpsu cmn release vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends tia_core
 
 * output common-mode sense
@@ -96,8 +112,9 @@ xrfn outp inn vss sky130_fd_pr__res_high_po w=1.41 l=2.264
 * C = 2 fF/um2 (w + 0.15)(l + 0.15), two 1.66 pF plates
 xcfp outn inp sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=2
 xcfn outp inn sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=2
-* input shunt, 10.9 pF
-xcin inp inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+* 1 pF input shunt; it halves the feedback factor near 1 GHz while a Q mixer's switches
+* are open, and adds about 2% to the noise at 25 MHz
+xcin inp inn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends tia_cs_feedback
 
 .subckt tia_cs inp inn outp outn vcm ibp vdd vss
@@ -152,8 +169,6 @@ xi1 trim1 nt1 vdd vss tia_inverter
 xi0 trim0 nt0 vdd vss tia_inverter
 xhalfp inp outn nt3 nt2 nt1 nt0 vss tia_cg_half
 xhalfn inn outp nt3 nt2 nt1 nt0 vss tia_cg_half
-* input shunt, 5.5 pF
-xcin inp inn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 .ends tia_cg_feedback
 
 .subckt tia_cg inp inn outp outn trim3 trim2 trim1 trim0 vcm ibp vdd vss

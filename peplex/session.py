@@ -61,8 +61,11 @@ class Session:
                                        f"'{text.splitlines()[0]}'; see {self.log.name}")
         return output
 
-    def waveforms(self, vectors, name="wave"):
-        """Write `vectors` of the current plot and return (time, {vector: values})."""
+    def waveforms(self, vectors, name="wave", rows=2):
+        """Write `vectors` of the current plot and return (scale, {vector: values}, header).
+
+        Fewer than `rows` points is an error (a transient needs two, a spot noise one).
+        """
         path = self.workdir / f"{name}.txt"
         if path.exists():
             path.unlink()
@@ -72,7 +75,7 @@ class Session:
         with path.open() as handle:
             header = handle.readline().split()
             data = np.loadtxt(handle, ndmin=2)
-        if data.shape[0] < 2 or data.shape[1] != len(vectors) + 1:
+        if data.shape[0] < rows or data.shape[1] != len(vectors) + 1:
             raise spice.SpiceError(f"{path.name} holds {data.shape} values for {len(vectors)} vectors")
         return data[:, 0], {vector: data[:, k + 1] for k, vector in enumerate(vectors)}, header
 
