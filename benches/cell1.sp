@@ -1,4 +1,6 @@
 Peplex canceller, one unit cell per axis over a replica cycle
+.include ../circuits/bias.spice
+.include ../circuits/canceller.spice
 
 * RFIN level follows the corner, keyed on the supply
 .param rfin_dc = {vdd < 1.75 ? 0.5 : (vdd > 1.85 ? 0.75 : 0.6)}
@@ -6,9 +8,13 @@ Peplex canceller, one unit cell per axis over a replica cycle
 
 vsup vdd 0 {vdd}
 
-* bias currents from the constant-gm reference
-ibp ibp 0 50u
-ibn vdd ibn 50u
+* bias block with a diode on each output that this deck leaves unused
+xbias vdd 0 ibn_l ibn ibp ibp_t0 ibp_t1 ibp_t2 ibp_t3 vcm bias
+xnl ibn_l ibn_l 0 0 sky130_fd_pr__nfet_01v8 w=4.3 l=0.35 ad=1.25 as=1.25 pd=9.2 ps=9.2
+xpl0 ibp_t0 ibp_t0 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.6 ps=28.6
+xpl1 ibp_t1 ibp_t1 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.6 ps=28.6
+xpl2 ibp_t2 ibp_t2 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.6 ps=28.6
+xpl3 ibp_t3 ibp_t3 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.6 ps=28.6
 
 * code +1 on both axes, then -1 on both axes
 vcen cen 0 {vdd}
@@ -37,15 +43,17 @@ rrfin rfsrc rfin 25
 crfin rfin 0 1p
 
 .control
-* no cascode is left in the cell, so only tails and pair are stacked
 save v(rfin) v(xdut.xi0.xstack.t1) v(xdut.xi0.xstack.t2) v(xdut.xi0.s1) v(xdut.xi0.s2)
 + v(xdut.xq0.xstack.t1) v(xdut.xq0.xstack.t2) v(xdut.xq0.s1) v(xdut.xq0.s2)
++ v(xdut.xi0.xstack.ns) v(xdut.xq0.xstack.ns)
 + @m.xdut.xi0.xstack.xmt1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xi0.xstack.xmt2.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xi0.xstack.xmn.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xi0.xstack.xmf.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xq0.xstack.xmt1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xq0.xstack.xmt2.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xq0.xstack.xmn.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xq0.xstack.xmf.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xi0.xstack.xms.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xq0.xstack.xms.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_margin = 10
 let pair_margin = 10
+let sink_margin = 10
 foreach polarity 0 1
   alterparam sign = $polarity
   reset
@@ -60,11 +68,14 @@ foreach polarity 0 1
     let tail_far = v(xdut.x{$axis}0.xstack.t2) - v(xdut.x{$axis}0.s2) - abs(@m.xdut.x{$axis}0.xstack.xmt2.msky130_fd_pr__pfet_01v8[vdsat])
     let pair_near = v(xdut.x{$axis}0.s1) - v(rfin) - abs(@m.xdut.x{$axis}0.xstack.xmn.msky130_fd_pr__pfet_01v8[vdsat])
     let pair_far = v(xdut.x{$axis}0.s2) - abs(@m.xdut.x{$axis}0.xstack.xmf.msky130_fd_pr__pfet_01v8[vdsat])
+    let sink = v(rfin) - v(xdut.x{$axis}0.xstack.ns) - abs(@m.xdut.x{$axis}0.xstack.xms.msky130_fd_pr__nfet_01v8[vdsat])
     let tail_margin = min(tail_margin, min(vecmin(tail_near), vecmin(tail_far)))
     let pair_margin = min(pair_margin, min(vecmin(pair_near), vecmin(pair_far)))
+    let sink_margin = min(sink_margin, vecmin(sink))
   end
 end
 echo "tail_margin_v = $&tail_margin"
 echo "pair_margin_v = $&pair_margin"
+echo "sink_margin_v = $&sink_margin"
 .endc
 .end

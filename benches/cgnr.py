@@ -17,14 +17,13 @@ from peplex.trim import trim
 TEST_TONE = fe.open_circuit(-40)
 CURRENT = 10e-6
 IF_CG = 25e6
-IF_INPUT = 31.25e6
-LONG_WINDOW = 160e-9
+IF_INPUT = 37.5e6
 
 
 def rejection(session, code):
     fe.set_params(session, dict(fe.trim_params(code), a_rf=0.0, a_cg=CURRENT, a_in=CURRENT))
-    time, waves = fe.transient(session, fe.SETTLE + LONG_WINDOW, ["outip", "outin"])
-    window = (fe.SETTLE, fe.SETTLE + LONG_WINDOW)
+    time, waves = fe.transient(session, fe.SETTLE + fe.WINDOW, ["outip", "outin"])
+    window = (fe.SETTLE, fe.SETTLE + fe.WINDOW)
     from_cg, from_input = (abs(fe.tones(time, waves, fe.IQ[:1], f, *window)[0]) for f in (IF_CG, IF_INPUT))
     return db(from_input / from_cg)
 
@@ -41,7 +40,7 @@ def main():
     params = {"a_rf": TEST_TONE, "p_cen": 0}
     deck = fe.receiver(env, "cgnr trim and rejection", params, extra=extra)
     with Session(deck, workdir, name="cgnr") as session:
-        tester = SpiceTester(session, [f"p_{pin}" for pin in fe.TRIM_PINS], fe.F_IF, fe.SETTLE, fe.WINDOW,
+        tester = SpiceTester(session, [f"p_{pin}" for pin in fe.TRIM_PINS], fe.F_IF, fe.SETTLE, fe.SHORT_WINDOW,
                              ("tcgp", "tcgn"), ("tcsp", "tcsn"))
         result = trim(tester)
         fe.emit("trim_code", result.code)

@@ -21,6 +21,7 @@ F_RF = F_LO + F_IF
 F_LEAK = 600e6
 F_LEAK_IF = F_LEAK - F_LO
 WINDOW = 80e-9
+SHORT_WINDOW = 40e-9
 SETTLE = 40e-9
 RS = 50.0
 
@@ -142,6 +143,8 @@ def receiver(env, title, params, lo=True, extra=""):
     lines.append("xdut vdd vss rfin replica lo0 lo1 lo2 lo3 cen " + " ".join(CODE_PINS) + " "
                  + " ".join(TRIM_PINS) + " " + " ".join(OUTPUTS) + " peplex")
     lines.append(extra)
+    # KLU takes about a quarter off the whole-receiver transients; no .noise runs on this deck
+    lines.append(".options klu")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

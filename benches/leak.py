@@ -21,12 +21,14 @@ TRIM = 8
 NODES = ["outip", "outin", "outqp", "outqn", "i(vdd)"]
 
 
-def run(session, params):
+def run(session, params, window=fe.SHORT_WINDOW):
+    """One transient; the 100 MHz leakage needs 40 ns, the 25 MHz tone 80 ns."""
     fe.set_params(session, params)
-    time, waves = fe.transient(session, fe.SETTLE + fe.WINDOW, NODES)
-    leakage = fe.tones(time, waves, fe.IQ, fe.F_LEAK_IF)
-    window = (time >= fe.SETTLE)
-    supply = -np.trapezoid(waves["i(vdd)"][window], time[window]) / fe.WINDOW
+    stop = fe.SETTLE + window
+    time, waves = fe.transient(session, stop, NODES)
+    leakage = fe.tones(time, waves, fe.IQ, fe.F_LEAK_IF, fe.SETTLE, stop)
+    inside = (time >= fe.SETTLE) & (time <= stop)
+    supply = -np.trapezoid(waves["i(vdd)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
     return time, waves, leakage, supply
 
 
@@ -51,7 +53,7 @@ def main():
         first = solve.solve(off, *units)
         _, _, residual, _ = run(session, dict(base, **fe.code_params(*first)))
         final = solve.refine(first, residual, *units)
-        time, waves, leakage, supply = run(session, dict(base, a_rf=fe.TONE, **fe.code_params(*final)))
+        time, waves, leakage, supply = run(session, dict(base, a_rf=fe.TONE, **fe.code_params(*final)), fe.WINDOW)
         received = fe.tones(time, waves, fe.IQ, fe.F_IF)
 
     fe.emit("first_code_i", first[0])

@@ -112,9 +112,10 @@ xrfn outp inn vss sky130_fd_pr__res_high_po w=1.41 l=2.264
 * C = 2 fF/um2 (w + 0.15)(l + 0.15), two 1.66 pF plates
 xcfp outn inp sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=2
 xcfn outp inn sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=2
-* 1 pF input shunt; it halves the feedback factor near 1 GHz while a Q mixer's switches
-* are open, and adds about 2% to the noise at 25 MHz
-xcin inp inn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 19.8 pF from each input to VSS: the mixer's RF current at the sum and harmonic frequencies
+* needs a low impedance at baseband, in common mode too, or it is lost in the RF node
+xcinp inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+xcinn inn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 .ends tia_cs_feedback
 
 .subckt tia_cs inp inn outp outn vcm ibp vdd vss
@@ -169,6 +170,9 @@ xi1 trim1 nt1 vdd vss tia_inverter
 xi0 trim0 nt0 vdd vss tia_inverter
 xhalfp inp outn nt3 nt2 nt1 nt0 vss tia_cg_half
 xhalfn inn outp nt3 nt2 nt1 nt0 vss tia_cg_half
+* 5.4 pF from each input to VSS, as on the CS side and scaled to the current
+xcinp inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+xcinn inn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 .ends tia_cg_feedback
 
 .subckt tia_cg inp inn outp outn trim3 trim2 trim1 trim0 vcm ibp vdd vss
