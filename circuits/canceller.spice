@@ -1,52 +1,60 @@
 * Peplex transmitter-leakage canceller: binary-weighted PMOS cells on an I axis and a Q axis
 .subckt canceller replica rfin cen cis ci4 ci3 ci2 ci1 ci0 cqs cq4 cq3 cq2 cq1 cq0 ibp ibn vdd vss
 
-* tail reference, one unit tail with its always-on copy of the enable switch
-* gm/ID 8 -> 3.49 uA/um at L 0.5, V_DS 0.3, tt table, so 14.3 um for 50 uA
-xpref ibp ibp pref vdd sky130_fd_pr__pfet_01v8 w=14.3 l=0.5 ad=4.15 as=4.15 pd=29.2 ps=29.2
-* 3.0 kOhm, 0.15 V at 50 uA
-xrpref ptop pref vss sky130_fd_pr__res_high_po w=1.41 l=11.8
-* 6 um per 50 uA, as in the cell switch
-xpsw ptop vss vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* The tails copy the reference up to 372 times, so its noise is filtered off the gate line
-* (56 kOhm and 10.8 pF, corner near 260 kHz).
+* tail reference
+* gm/ID 10 -> 3.7 uA/um at L 0.25, V_DS 0.3, tt table, so 13 um for 50 uA; the tails run
+* this weakly because their 0.17 V of V_DSsat is what leaves them margin at ss, -40 C
+xpref pdrn ibp pref vdd sky130_fd_pr__pfet_01v8 w=13 l=0.25 ad=3.77 as=3.77 pd=26.58 ps=26.58
+* 13 kOhm in the drain lead drops 0.65 V, which puts the diode near the V_SD of the tails
+* (about 0.35 V) and keeps the copy ratio close over corners
+xrxt pdrn ibp vss sky130_fd_pr__res_high_po w=0.69 l=26
+* 5.0 kOhm, 0.25 V at 50 uA
+xrpref ptop pref vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+* 5 um per 50 uA, as in the cell switch
+xpsw ptop vss vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The tails copy the reference about 210 times over, so its noise is filtered off the gate line
+* (61 kOhm and 10.8 pF, corner near 240 kHz).
 xrpf ibp vbp vss sky130_fd_pr__res_high_po w=0.35 l=60
 xcpf vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
-* sink reference, one unit sink with an always-on copy of its enable switch
-* gm/ID 8 -> 12.7 uA/um at L 0.5, V_DS 0.3, tt table, so 3.9 um for 50 uA
-xnref ibn ibn nref vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 ad=1.13 as=1.13 pd=8.38 ps=8.38
-* 4.0 kOhm, 0.2 V at 50 uA
-xrnref nref nsw vss sky130_fd_pr__res_high_po w=1.41 l=16.2
-* 2 um per 50 uA, as in the cell switch
-xnsw nsw vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* same filter as the tail line
-xrnf ibn vbn vss sky130_fd_pr__res_high_po w=0.35 l=60
+* sink reference
+* The sinks are set from a copy of one near tail rather than from ibn, so that sink and tail
+* currents track over corners and the DC left at RFIN stays small.
+* 5 um per 50 uA, as in the cell switch
+xdsw dtop vss vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* unit near tail (an = 1.2)
+xrdt dtop dt vss sky130_fd_pr__res_high_po w=1.41 l=16.9
+xmdt sref vbp dt vdd sky130_fd_pr__pfet_01v8 w=15.6 l=0.25 ad=4.52 as=4.52 pd=31.78 ps=31.78
+* 10.5 kOhm in the drain lead brings the diode's V_DS down towards that of a sink at RFIN
+* (0.3 to 0.4 V); its value balances the DC left at RFIN between ss and ff
+xrxs sref ndrn vss sky130_fd_pr__res_high_po w=0.69 l=21
+* unit sink, gm/ID 7 -> 43 uA/um at L 0.15, V_DS 0.3, tt table, so 1.44 um for 60 uA
+* (it runs at 56 uA at tt)
+xnref ndrn sref nref vss sky130_fd_pr__nfet_01v8 w=1.44 l=0.15 ad=0.42 as=0.42 pd=3.46 ps=3.46
+* 5.0 kOhm, 0.3 V at 60 uA
+xrnref nref vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrnf sref vbn vss sky130_fd_pr__res_high_po w=0.35 l=60
 xcnf vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
 * pair gate bias
-* The gates sit one pair V_SG below a fixed 0.7 V drop from VDD, which holds the pair sources
-* near 0.67 V under VDD while the pair threshold moves by 0.45 V between ss and ff. At ss,
-* -40 C the gate bias bottoms out near 50 mV and the sources rise to 0.52 V under VDD, which
-* leaves the tails less than 20 mV of margin at the signal peak.
-* 10 uA from a fifth of a unit tail (2.86 um, 15 kOhm)
-xgtail gdiode vbp gtop vdd sky130_fd_pr__pfet_01v8 w=2.86 l=0.5 ad=0.83 as=0.83 pd=6.3 ps=6.3
-xrgtail vdd gtop vss sky130_fd_pr__res_high_po w=1.41 l=64
-* weak inversion so that the sink below the replica still works with 50 mV across it
-* gm/ID 18 -> 0.80 uA/um at L 1, V_DS 0.3, tt table, so 12.5 um for 10 uA
-xgdiode gdiode gdiode vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.63 as=3.63 pd=25.6 ps=25.6
-xgsink grep gdiode vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.63 as=3.63 pd=25.6 ps=25.6
-* pair replica at the pair's current density: 10 uA in a fifth of the 10 um device
-xgrep gsrc grep grep vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 67 kOhm, 0.72 V at tt (sets the 0.15 V of tail margin at tt)
-xrgh vdd gsrc vss sky130_fd_pr__res_high_po w=0.35 l=66
+* The gates sit one pair V_SG below a 0.77 V drop from VDD, which leaves each near tail
+* about 0.32 V of V_SD at tt. At ss, -40 C the gate line falls to about 80 mV.
+* weak inversion so that the sink below the replica still works with 0.1 V across it
+* gm/ID 18 -> 0.80 uA/um at L 1, V_DS 0.3, tt table, so 62.5 um for 50 uA
+xgdiode ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=62.5 l=1 nf=5 ad=10.9 as=10.9 pd=76.7 ps=76.7
+* a fifth of the diode, 10 uA
+xgsink grep ibn vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.63 as=3.63 pd=25.6 ps=25.6
+* pair replica, gm/ID 12 -> 3.0 uA/um at L 0.18, V_DS 0.6, tt table, so 3.2 um for 10 uA
+xgrep gsrc grep grep vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.18 ad=0.93 as=0.93 pd=6.98 ps=6.98
+* 77 kOhm, 0.77 V at 10 uA
+xrgh vdd gsrc vss sky130_fd_pr__res_high_po w=0.35 l=76.1
 xrgf grep vgd vss sky130_fd_pr__res_high_po w=0.35 l=60
-* AC ground for the unselected gate bus, 20 pF (8 ohm at 600 MHz)
+* AC ground for the unselected gate bus, 20 pF (13 ohm at 600 MHz)
 xcgd vgd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 
-* replica coupling, 10.8 pF per axis against about 1 pF of gate bus, DC through 56 kOhm
-xcci replica xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-xccq replica xq sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+* replica coupling, 16.2 pF per axis against about 0.7 pF of gate bus, DC through 61 kOhm
+xcci replica xi sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
+xccq replica xq sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
 xrbi vgd xi vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrbq vgd xq vss sky130_fd_pr__res_high_po w=0.35 l=60
 
@@ -74,12 +82,13 @@ xq4 rfin qnear qfar cq4 cen vbp vbn vdd vss canceller_qcell units=16
 xinv1 signb sign vdd vss canceller_inv
 xinv2 signp signb vdd vss canceller_inv
 * The series switch is in the replica path and adds its thermal noise to every gate of the
-* axis, so it is kept near 10 ohm (1.07 kOhm um at V_GS 1.4 V, tt) against the 50 ohm source.
-* The shunt switches match it so that both buses load the replica alike.
-xsn x signp near vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=204 ps=204
-xsf x signb far vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=204 ps=204
-xgn vgd signb near vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=204 ps=204
-xgf vgd signp far vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=204 ps=204
+* axis. At 60 um (about 18 ohm at tt) it costs 0.05 of noise share at 18/18, and a wider
+* switch loads the gate bus more than it saves.
+xsn x signp near vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=9.57 as=9.57 pd=69.2 ps=69.2
+xsf x signb far vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=9.57 as=9.57 pd=69.2 ps=69.2
+* shunt switches as the series ones, so that both buses load the replica alike
+xgn vgd signb near vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=9.57 as=9.57 pd=69.2 ps=69.2
+xgf vgd signp far vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=9.57 as=9.57 pd=69.2 ps=69.2
 .ends canceller_sign
 
 .subckt canceller_inv out in vdd vss
@@ -88,54 +97,81 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends canceller_inv
 
-* I-axis unit: 50 uA near, 150 uA far, R_d with a DC block between the sources
+* I-axis unit: 56 uA near, 87 uA far at tt, R_d with a DC block between the sources
+* The transconductance comes mostly from the pair's own 1/gm (2.8 kOhm at tt) and R_d is
+* kept small, because a resistor and a 1/gm in this loop cost the same noise.
+* The near device is wider than its current needs so that its source swings less when
+* the far gate is driven; at ss, -40 C that swing sets the near tail's margin.
 .subckt canceller_icell out near far code cen vbp vbn vdd vss params: units=1
-xstack out near far s1 s2 code cen vbp vbn vdd vss canceller_stack k={units} f=3
-* 350 ohm sets 48 uA of fundamental at 0.2 V with the pair's own 2.7 kOhm of 1/gm
-xrd s1 sd vss sky130_fd_pr__res_high_po w=1.41 l=0.3 m={units}
-* 0.51 pF, 0.5 kOhm at 600 MHz
-xcb sd s2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m={units}
+* near: gm/ID 9.5 -> 6.0 uA/um at L 0.18, V_DS 0.6, tt table, so 9 um for 56 uA
+* far: gm/ID 11 -> 3.9 uA/um at L 0.15, V_DS 0.6, tt table, so 24 um for 90 uA
+xstack out near far s1 s2 code cen vbp vbn vdd vss canceller_stack k={units}
++ an=1.2 af=1.4 wn=9 wf=24 lnear=0.18
+* 390 ohm
+xrd s1 sd vss sky130_fd_pr__res_high_po w=1.41 l=0.5 m={units}
+* 1.8 pF, 150 ohm at 600 MHz
+xcb sd s2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={units}
 .ends canceller_icell
 
-* Q-axis unit: 100 uA near, 300 uA far, a capacitor between the sources
-* twice the I-axis current, because the lead needs 1/gm well below the capacitor's reactance
+* Q-axis unit: 56 uA near, 183 uA far at tt, a capacitor between the sources
+* The lead is set by the capacitor against the pair's 1/gm, so the near device runs at a
+* higher gm/ID than on the I axis and the far device at about three times its current.
 .subckt canceller_qcell out near far code cen vbp vbn vdd vss params: units=1
-xstack out near far s1 s2 code cen vbp vbn vdd vss canceller_stack k={2*units} f=3
-* 107 fF, 2.5 kOhm at 600 MHz against 1.3 kOhm of 1/gm
-xcq s1 s2 sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3 m={units}
+* near: gm/ID 11 -> 4.0 uA/um at L 0.18, V_DS 0.6, tt table, so 15 um for 56 to 60 uA
+* far: gm/ID 9 -> 6.9 uA/um at L 0.15, V_DS 0.6, tt table, so 28 um for 190 uA
+xstack out near far s1 s2 code cen vbp vbn vdd vss canceller_stack k={units}
++ an=1.2 af=3.0 wn=15 wf=28 lnear=0.18
+* 112 fF, 2.4 kOhm at 600 MHz against 2.1 kOhm of 1/gm at tt
+xcq s1 s2 sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 m={units}
 .ends canceller_qcell
 
-* tails, pair and balancing sink of one unit
-* both tails come through one enable switch; the sources couple only through the degeneration,
-* which carries no DC, so the near drain delivers exactly the near tail current at any code
-.subckt canceller_stack out near far s1 s2 code cen vbp vbn vdd vss params: k=1 f=3
-* enable: minimum NAND of bit and CEN, scaled with the cell by m
+* tails, pair and balancing sink of k units
+* Each bit's units are drawn as one multi-finger device (nf = 2k, drains shared between
+* finger pairs), so ad and pd follow 0.29 W (nf + 1) / (2 nf). The five bits stay separate
+* devices, each with its own mismatch draw.
+* an and af scale the near and far tails from the 50 uA reference. The near tails carry
+* 56 uA at tt; the far tails, being less degenerated, run about 25% above af times 50 uA.
+.subckt canceller_stack out near far s1 s2 code cen vbp vbn vdd vss params: k=1 an=1 af=1 wn=5 wf=5 lnear=0.15
+* enable: minimum NAND of bit and CEN
 xnand1 enb code vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand2 enb cen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand3 enb code nmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand4 nmid cen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv en enb vdd vss canceller_inv
-* 6 um per 50 uA of tail, 27 mV at tt
-xtsw top enb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m={k*(1+f)}
+* 5 um per 50 uA of tail, as the reference switch
+xtsw top enb vdd vdd sky130_fd_pr__pfet_01v8 w={5*k*(an+af)} l=0.15 nf={k}
++ ad={0.29*5*k*(an+af)} as={0.29*5*k*(an+af)} pd={2*k*(5*(an+af)+0.29)} ps={2*k*(5*(an+af)+0.29)}
 
-* near tail 50 uA, gm/ID 8 -> 3.49 uA/um at L 0.5, V_DS 0.3, tt table, so 14.3 um; 3.0 kOhm, 0.15 V
-xrt1 top t1 vss sky130_fd_pr__res_high_po w=1.41 l=11.8 m={k}
-xmt1 s1 vbp t1 vdd sky130_fd_pr__pfet_01v8 w=14.3 l=0.5 ad=4.15 as=4.15 pd=29.2 ps=29.2 m={k}
-* far tail, f near tails
-xrt2 top t2 vss sky130_fd_pr__res_high_po w=1.41 l=11.8 m={f*k}
-xmt2 s2 vbp t2 vdd sky130_fd_pr__pfet_01v8 w=14.3 l=0.5 ad=4.15 as=4.15 pd=29.2 ps=29.2 m={f*k}
+* near tail, the reference scaled by an: 13 an um and 5.0 kOhm / an (0.25 V)
+xrt1 top t1 vss sky130_fd_pr__res_high_po w=1.41 l={(5000/an-278)/230} m={k}
+xmt1 s1 vbp t1 vdd sky130_fd_pr__pfet_01v8 w={13*an*k} l=0.25 nf={2*k}
++ ad={0.29*13*an*k*(2*k+1)/(4*k)} as={0.29*13*an*k*(2*k+1)/(4*k)}
++ pd={(2*k+1)*(13*an/2+0.29)} ps={(2*k+1)*(13*an/2+0.29)}
+* far tail, 3.5 kOhm / af: its noise mostly returns through the far device, so it gets less
+* degeneration and leaves the far source more room to swing
+xrt2 top t2 vss sky130_fd_pr__res_high_po w=1.41 l={(3500/af-278)/230} m={k}
+xmt2 s2 vbp t2 vdd sky130_fd_pr__pfet_01v8 w={13*af*k} l=0.25 nf={2*k}
++ ad={0.29*13*af*k*(2*k+1)/(4*k)} as={0.29*13*af*k*(2*k+1)/(4*k)}
++ pd={(2*k+1)*(13*af/2+0.29)} ps={(2*k+1)*(13*af/2+0.29)}
 
-* near device into the output, gm/ID 10 -> 5.17 uA/um at L 0.15, V_DS 0.6, tt table, so 10 um
-xmn out near s1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m={k}
-* far device into VSS at f times the current, which lowers its 1/gm in the degeneration loop
-xmf vss far s2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m={f*k}
+* near device into the output; L 0.18 has the density of L 0.15 with twice its output
+* resistance, which halves the capacitance that the Q units show at RFIN through C_q
+xmn out near s1 vdd sky130_fd_pr__pfet_01v8 w={wn*k} l={lnear} nf={2*k}
++ ad={0.29*wn*k*(2*k+1)/(4*k)} as={0.29*wn*k*(2*k+1)/(4*k)}
++ pd={(2*k+1)*(wn/2+0.29)} ps={(2*k+1)*(wn/2+0.29)}
+* far device into VSS
+xmf vss far s2 vdd sky130_fd_pr__pfet_01v8 w={wf*k} l=0.15 nf={2*k}
++ ad={0.29*wf*k*(2*k+1)/(4*k)} as={0.29*wf*k*(2*k+1)/(4*k)}
++ pd={(2*k+1)*(wf/2+0.29)} ps={(2*k+1)*(wf/2+0.29)}
 
-* balancing sink, the unit sink reference
-xms out vbn ns vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 ad=1.13 as=1.13 pd=8.38 ps=8.38 m={k}
-xrs ns nsw vss sky130_fd_pr__res_high_po w=1.41 l=16.2 m={k}
-* 2 um per 50 uA, 20 mV
-xssw nsw en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={k}
-* A disabled sink has its source pulled to VDD, which turns its channel off. A floating source
-* would leave the channel on and its gate capacitance on RFIN (0.27 pF more at code 0).
-xspu nsw en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* balancing sink, the unit sink reference scaled by k: 1.44 um and 5.0 kOhm (0.3 V)
+xms out gk ns vss sky130_fd_pr__nfet_01v8 w={1.44*k} l=0.15 nf={k}
++ ad={0.29*1.44*k*(k+1)/(2*k)} as={0.29*1.44*k*(k+1)/(2*k)}
++ pd={(k+1)*(1.44+0.29)} ps={(k+1)*(1.44+0.29)}
+xrs ns vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5 m={k}
+* A disabled sink has its gate pulled to VSS. Switching its source instead leaves the device
+* conducting backwards from RFIN once the sink gate sits above RFIN by a threshold.
+xsgp gk enb vbn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsgn gk enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 50 fF a unit holds the sink gate against its C_gd from RFIN
+xcgk gk vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m={k}
 .ends canceller_stack
