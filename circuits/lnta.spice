@@ -62,8 +62,9 @@ xrc1 vdd casg vss sky130_fd_pr__res_high_po w=1.41 l=107.4
 xrc2 casg vss vss sky130_fd_pr__res_high_po w=1.41 l=281
 xccas casg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* CG phase equaliser: (R_CG || mixer) C_eq matches Rs C_RFIN
-xceq dcg vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* CG phase equaliser: (R_CG || mixer) C_eq matches Rs C_RFIN; 1.9 pF from a sweep of the cgnr
+* bench at tt (1.0 pF gave 20.9 dB, 1.8 pF 39.0 dB, 2.0 pF 38.3 dB, 2.5 pF 26.6 dB)
+xceq dcg vss sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 m=2
 
 * output DC blocks, bottom plates on the mixer side: 27 pF CG, 79 pF CS
 xdbg dcg outcg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15
