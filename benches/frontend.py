@@ -155,7 +155,7 @@ def set_params(session, params):
 
 def transient(session, stop, nodes, step=10e-12):
     """One transient from the operating point; returns time and the named node voltages."""
-    vectors = [node if node.startswith("i(") else f"v({node})" for node in nodes]
+    vectors = [node if node.startswith(("i(", "@")) else f"v({node})" for node in nodes]
     # a little past the window, so that its last point is inside the data
     session.command("save " + " ".join(vectors) + f"\ntran {step:g} {stop + 20 * step:g} 0 {step:g}")
     time, waves, _ = session.waveforms(vectors)
@@ -219,7 +219,26 @@ def read_values(session, expressions):
     return values
 
 
+def read_complex(session, expressions):
+    """Complex values of expressions at the current (AC) plot, as (real, imaginary) pairs."""
+    values = []
+    for expression in expressions:
+        out = session.command(f"print {expression}")
+        match = re.search(r"=\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)", out)
+        if not match:
+            raise BenchError(f"ngspice printed no complex value for {expression}: '{out.strip()[:200]}'")
+        values.append((float(match.group(1)), float(match.group(2))))
+    return values
+
+
 def headroom(session, path, kind="n"):
     """V_DS - V_DSsat of one device at the present operating point."""
     vds, vdsat = read_values(session, [f"{device(path, kind)}[vds]", f"{device(path, kind)}[vdsat]"])
     return abs(vds) - abs(vdsat)
+
+
+def cell_deck(env, deck):
+    """A plain bench deck of the project, run under this corner's header and netlist."""
+    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    return header(env, lines[0]) + "\n".join(body) + "\n"

@@ -12,20 +12,22 @@ import sys
 import numpy as np
 
 import frontend as fe
-from peplex import solve
+from peplex import solve, spice
 from peplex.session import Session
 from peplex.tone import db
 
 KNOWN = 16
 TRIM = 8
 NODES = ["outip", "outin", "outqp", "outqn", "i(vdd)"]
+# second-stage NMOS of one side of the CS-I TIA
+OUTPUT_STAGE = "@m.xdut.xtcsi.xota.xcore.xmno1.msky130_fd_pr__nfet_01v8[id]"
 
 
-def run(session, params, window=fe.SHORT_WINDOW):
+def run(session, params, window=fe.SHORT_WINDOW, extra=()):
     """One transient; the 100 MHz leakage needs 40 ns, the 25 MHz tone 80 ns."""
     fe.set_params(session, params)
     stop = fe.SETTLE + window
-    time, waves = fe.transient(session, stop, NODES)
+    time, waves = fe.transient(session, stop, NODES + list(extra))
     leakage = fe.tones(time, waves, fe.IQ, fe.F_LEAK_IF, fe.SETTLE, stop)
     inside = (time >= fe.SETTLE) & (time <= stop)
     supply = -np.trapezoid(waves["i(vdd)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
@@ -46,7 +48,10 @@ def main():
     base.update(fe.trim_params(TRIM))
     deck = fe.receiver(env, "leak code solve and duplex run", dict(base, **fe.code_params(0, 0, cen=0)))
     with Session(deck, workdir, name="leak") as session:
-        _, _, off, supply_off = run(session, dict(base, **fe.code_params(0, 0, cen=0)))
+        time, waves, off, supply_off = run(session, dict(base, **fe.code_params(0, 0, cen=0)),
+                                           extra=[OUTPUT_STAGE])
+        # the transient starts from the operating point, so its first point is the bias
+        stage = np.abs(waves[OUTPUT_STAGE][time >= fe.SETTLE]) / abs(waves[OUTPUT_STAGE][0])
         _, _, with_i, _ = run(session, dict(base, **fe.code_params(known_i, 0)))
         _, _, with_q, _ = run(session, dict(base, **fe.code_params(0, known_q)))
         units = solve.axis_responses(off, with_i, with_q, known_i, known_q)
@@ -56,6 +61,15 @@ def main():
         time, waves, leakage, supply = run(session, dict(base, a_rf=fe.TONE, **fe.code_params(*final)), fe.WINDOW)
         received = fe.tones(time, waves, fe.IQ, fe.F_IF)
 
+    # one canceller cell over a replica cycle, at this corner
+    margins = spice.figures(spice.run(fe.cell_deck(env, "cell1.sp"), workdir, name="cell1"))
+    for name in ("tail_margin_v", "pair_margin_v", "sink_margin_v"):
+        if name not in margins:
+            raise fe.BenchError(f"the one-cell deck printed no {name}")
+        fe.emit(f"cell_{name}", margins[name])
+
+    fe.emit("cs_tia_stage_peak", stage.max())
+    fe.emit("cs_tia_stage_least", stage.min())
     fe.emit("first_code_i", first[0])
     fe.emit("first_code_q", first[1])
     fe.emit("first_rejection_db", db(size(off) / size(residual)))

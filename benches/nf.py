@@ -106,8 +106,9 @@ def lnta_deck(env, code, gains):
     for mixer in ("mg", "ms"):
         for pin in ("ip", "in", "qp", "qn"):
             lines.append(f"vm{mixer}{pin} {mixer}{pin} bb 0")
-    # combination: Z_cg i_cg - Z_cs i_cs, in volts at the I output
-    lines += [f"hcg ncg 0 vmmgip {gains['cg']:.6g}",
+    # combination: Z_cg i_cg - Z_cs i_cs, in volts at the I output; g_cg is set by the trim
+    lines += [f".param g_cg={gains['cg']:.6g}",
+              "hcg ncg 0 vmmgip {g_cg}",
               f"hcs comb ncg vmmsip {-gains['cs']:.6g}",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -122,6 +123,12 @@ def lnta_noise(env, workdir, code, gains):
     densities = {}
     canceller = {}
     with Session(lnta_deck(env, code, gains), workdir, name="nf_lnta") as session:
+        # the production trim equalises the two paths' signal; here it is done exactly
+        session.command(f"ac lin 1 {fe.F_RF:g} {fe.F_RF:g}")
+        cg, cs = (abs(complex(*values)) for values in
+                  fe.read_complex(session, ["i(vmmgip)", "i(vmmsip)"]))
+        weight = gains["cs"] * cs / cg
+        session.command(f"alterparam g_cg={weight:.6g}\nreset")
         session.command("op")
         for n in HARMONICS:
             for side in (-1, 1):
@@ -139,7 +146,7 @@ def lnta_noise(env, workdir, code, gains):
                 if n == 1:
                     densities[("source", side)] = source
                     canceller[side] = sum(float(values[name][0]) ** 2 for name in parts) / source
-    return densities, canceller
+    return densities, canceller, weight / gains["cg"]
 
 
 def main():
@@ -147,12 +154,13 @@ def main():
     workdir = fe.Path(env["dir"])
     code, _, _ = fe.ac_code(env, workdir)
     gains, baseband = tia_figures(env, workdir)
-    densities, canceller = lnta_noise(env, workdir, code, gains)
+    densities, canceller, trim_ratio = lnta_noise(env, workdir, code, gains)
     total = {key: value for key, value in densities.items() if key[0] != "source"}
     source = {side: densities[("source", side)] for side in (-1, 1)}
     factor = fold.noise_factor(total, source, baseband, env["temp"] + 273.15)
     fe.emit("nf_dsb_db", fold.figure_db(factor))
     fe.emit("canceller_share", canceller[1])
+    fe.emit("cg_weight_over_code8", trim_ratio)
     fe.emit("lnta_factor_rf", total[(1, 1)] / source[1])
     fe.emit("tia_share", baseband / (fold.CONVERSION ** 2 * (source[1] + source[-1])))
     return 0

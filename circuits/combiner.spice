@@ -1,13 +1,16 @@
 * Peplex combiner: CG and CS baseband outputs averaged, CS polarity swapped
 .subckt combiner cgip cgin cgqp cgqn csip csin csqp csqn outip outin outqp outqn vss
-* 2 kOhm arms, w 1.41 for matching; R(l) = 278 + 230 l at tt
-xri1 cgip outip vss sky130_fd_pr__res_high_po w=1.41 l=7.48
-xri2 csin outip vss sky130_fd_pr__res_high_po w=1.41 l=7.48
-xri3 cgin outin vss sky130_fd_pr__res_high_po w=1.41 l=7.48
-xri4 csip outin vss sky130_fd_pr__res_high_po w=1.41 l=7.48
+* 1 kOhm arms: each output sees the two arms in parallel, 0.5 kOhm, whose noise is a
+* quarter of the 2 kOhm version's in power; the arms carry little signal current because
+* the two TIA outputs they join move together
+* w 2.85 for matching: R(l) = 143 + 114 l at tt
+xri1 cgip outip vss sky130_fd_pr__res_high_po w=2.85 l=7.52
+xri2 csin outip vss sky130_fd_pr__res_high_po w=2.85 l=7.52
+xri3 cgin outin vss sky130_fd_pr__res_high_po w=2.85 l=7.52
+xri4 csip outin vss sky130_fd_pr__res_high_po w=2.85 l=7.52
 
-xrq1 cgqp outqp vss sky130_fd_pr__res_high_po w=1.41 l=7.48
-xrq2 csqn outqp vss sky130_fd_pr__res_high_po w=1.41 l=7.48
-xrq3 cgqn outqn vss sky130_fd_pr__res_high_po w=1.41 l=7.48
-xrq4 csqp outqn vss sky130_fd_pr__res_high_po w=1.41 l=7.48
+xrq1 cgqp outqp vss sky130_fd_pr__res_high_po w=2.85 l=7.52
+xrq2 csqn outqp vss sky130_fd_pr__res_high_po w=2.85 l=7.52
+xrq3 cgqn outqn vss sky130_fd_pr__res_high_po w=2.85 l=7.52
+xrq4 csqp outqn vss sky130_fd_pr__res_high_po w=2.85 l=7.52
 .ends combiner
