@@ -1,8 +1,8 @@
 * Peplex combiner: CG and CS baseband outputs averaged, CS polarity swapped
 .subckt combiner cgip cgin cgqp cgqn csip csin csqp csqn outip outin outqp outqn vss
-* 1 kOhm arms: each output sees the two arms in parallel, 0.5 kOhm, whose noise is a
-* quarter of the 2 kOhm version's in power; the arms carry little signal current because
-* the two TIA outputs they join move together
+* 1 kOhm arms: each output sees the two arms in parallel, 0.5 kOhm, half the noise power
+* of 2 kOhm arms; the arms carry little signal current because the two TIA outputs they
+* join move together
 * w 2.85 for matching: R(l) = 143 + 114 l at tt
 xri1 cgip outip vss sky130_fd_pr__res_high_po w=2.85 l=7.52
 xri2 csin outip vss sky130_fd_pr__res_high_po w=2.85 l=7.52
