@@ -47,10 +47,10 @@ ctcgp cgp 0 1p
 ctcgn cgn 0 1p
 ctcsp csp 0 1p
 ctcsn csn 0 1p
-xarmcgp cgp outip 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
-xarmcsn csn outip 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
-xarmcgn cgn outin 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
-xarmcsp csp outin 0 sky130_fd_pr__res_high_po w=1.41 l=7.48
+xarmcgp cgp outip 0 sky130_fd_pr__res_high_po w=2.85 l=7.52
+xarmcsn csn outip 0 sky130_fd_pr__res_high_po w=2.85 l=7.52
+xarmcgn cgn outin 0 sky130_fd_pr__res_high_po w=2.85 l=7.52
+xarmcsp csp outin 0 sky130_fd_pr__res_high_po w=2.85 l=7.52
 coutip outip 0 1p
 coutin outin 0 1p
 

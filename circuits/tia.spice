@@ -24,13 +24,12 @@ xmp2 d2 inn common common sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=28 ad=2.9 as=2.9
 * 1.0 kOhm for 0.5 V at 500 uA: R = 72.8 + 56.7 l at w 5.73
 xrl1 d1 cmn vss sky130_fd_pr__res_high_po w=5.73 l=16.4
 xrl2 d2 cmn vss sky130_fd_pr__res_high_po w=5.73 l=16.4
-* Every sink unit follows the CMFB diode xmnda, so the sink can fall to zero. A sink with a
-* floor above the tail current that is left when a high input common mode starves the
+* Every sink finger follows the CMFB diode xmnda, so the sink can fall to zero. A sink with
+* a floor above the tail current that is left when a high input common mode starves the
 * tail holds the outputs near 0.8 V, a second operating point.
-* gm/ID 8 -> 23.7 uA/um at L 0.25, V_DS 0.3, tt table: unit W 0.55 for 12.5 uA; 100
-* units rather than 80 because cmn sits 0.5 V below the diode's drain, fitted at tt for
-* an output common mode on vcm
-xmna cmn cma vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.25 m=100 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* gm/ID 8 -> 23.7 uA/um at L 0.25, V_DS 0.3, tt table: finger W 0.55 for 12.5 uA; 60
+* fingers take about 60% of the tail at a balanced CMFB, and xmnx takes the rest
+xmna cmn cma vss vss sky130_fd_pr__nfet_01v8 w=33 l=0.25 nf=60 ad=4.87 as=4.87 pd=51.24 ps=51.24
 
 * second stage
 * gm/ID 10 -> 16.0 uA/um at L 0.25, V_DS 0.3, tt table: 31 um for 500 uA
@@ -68,14 +67,44 @@ xmpct cmtail ibp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 m=8 ad=2.03 as=2.03 p
 xmpca cma cms sa sa sky130_fd_pr__pfet_01v8 w=8.75 l=0.15 m=2 ad=2.54 as=2.54 pd=18.08 ps=18.08
 * as xmpca
 xmpcb cmb vcm sb sb sky130_fd_pr__pfet_01v8 w=8.75 l=0.15 m=2 ad=2.54 as=2.54 pd=18.08 ps=18.08
-* 3.35 kOhm (R = 525 + 471 l at w 0.69) cuts the pair's gm threefold for the 20:1 sink
-* mirror, which keeps the common-mode loop margin near that of the differential loop
+* 3.35 kOhm (R = 525 + 471 l at w 0.69) cuts the pair's gm threefold for the 15:1 sink
+* mirror, which keeps the common-mode crossing at or below 100 MHz
 xrca cmtail sa vss sky130_fd_pr__res_high_po w=0.69 l=6
 xrcb cmtail sb vss sky130_fd_pr__res_high_po w=0.69 l=6
-* unit as xmna, 4 units for 50 uA
-xmnda cma cma vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.25 m=4 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* Drawn as one device of four fingers rather than copies, as is xmna, because the sink
+* ratio must hold in every mismatch sample.
+* four fingers as xmna for 50 uA
+xmnda cma cma vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.25 nf=4 ad=0.4 as=0.4 pd=4.2 ps=4.2
 * as xmnda, a matching load for xmpcb
-xmndb cmb cmb vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.25 m=4 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmndb cmb cmb vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.25 nf=4 ad=0.4 as=0.4 pd=4.2 ps=4.2
+
+* CMFB integrator
+* The error amplifier above has little gain at DC, and the sink current that it must match
+* to the tail moves by several percent with mirror mismatch and with cmn. On its own it
+* left the output common mode up to 40 mV from vcm at the corners and far more in mismatch
+* samples. With both outputs near VSS it also ran out of headroom below the tail current,
+* which made that a second operating point. The integrator supplies the rest of the sink
+* through xmnx and holds the output common mode on vcm to within its own offset. Its zero
+* sits at 4 to 7 MHz, far below the crossing.
+* quarter unit of xmpd, 3.1 uA
+xmpit itail ibp vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.5 ad=0.51 as=0.51 pd=4.08 ps=4.08
+* about 200 kOhm, as xrp per um, keeps the pair's gates off the sense node
+xrit cms cmf vss sky130_fd_pr__res_high_po w=0.35 l=200
+* gm/ID 16 -> 0.34 uA/um at L 0.5, V_DS 0.6, tt table: 4.7 um for 1.6 uA, drawn at W 8
+* for matching
+xmpia cmi cmf itail itail sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* as xmpia
+xmpib cmd vcm itail itail sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gm/ID 16 -> 0.73 uA/um at L 2, V_DS 0.6, tt table: W 2 for 1.6 uA; the long L keeps the
+* mirror's share of the offset small
+xmnib cmd cmd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as xmnib
+xmnia cmi cmd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 3.6 pF
+xcint cmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+* gm/ID 8 -> 23.7 uA/um at L 0.25, V_DS 0.3, tt table: 40 um for 0.95 mA at full drive,
+* against the 0.1 to 0.55 mA that it carries
+xmnx cmn cmi vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=6.53 as=6.53 pd=47.6 ps=47.6
 
 * start-up release
 * With both outputs at VDD the inputs follow through R_F and the pair is off. The CMFB

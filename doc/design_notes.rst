@@ -1,0 +1,132 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut: what failed, why, and the
+fix. Figures are from the schematic, at tt and 27 C unless a corner is named.
+
+LNTA
+----
+
+CS current 25% low
+   The CS device ran at 4.5 mA instead of 6 mA. Its diode replica sat at V_DS 0.74 V
+   while the CS device sits at 0.45 V under the cascode, and at L 0.15 the current
+   follows V_DS. The replica now has its own cascode on the same gate line.
+
+DC return sink at the edge of saturation
+   RFIN settled at 0.535 V, leaving the sink 27 mV above V_DSsat. The RFIN replica
+   resistor was raised from 16 to 19 sink units, which puts RFIN at 0.61 V and the margin
+   at 0.10 V.
+
+Sink output resistance 4.0 kOhm
+   At L 0.35 the degenerated sink fell short of the 5 kOhm that keeps RFIN loaded by the
+   source alone. L 0.5 at the same gm/ID gives 5.1 kOhm.
+
+RFIN capacitance above its budget
+   The LNTA alone puts 1.25 pF on RFIN against 0.95 pF, because the CS gate node sees a
+   Miller gain of -1.17 into the cascode and the coupling capacitor passes 89% of it.
+   Accepted: S11 keeps its margin and C_eq absorbs the phase.
+
+CG-noise rejection 20.9 dB
+   C_eq was sized for 1.2 pF at RFIN, while RFIN carries about 2 pF with the pad and the
+   canceller. A sweep of the cgnr bench put C_eq at 1.9 pF, which gives 38 to 39 dB.
+
+Mixer and TIA
+-------------
+
+Conversion gain 20.2 dB against 26 dB
+   Fed from an ideal current source, the mixer and TIA delivered 36 to 41% of the ideal
+   0.45 R_F. With the input shunt capacitors removed for noise, the mixer's current at
+   the sum frequency and the LO harmonics met no low impedance at baseband, so it was lost
+   in the RF node. Capacitors from each TIA input to VSS (19.8 pF CS side, 5.4 pF CG
+   side) raised the gain to 25.1 dB; a differential capacitor of the same size gave only
+   23.5 dB, because common-mode current needs the path too. The TIA noise rose by 14 to
+   28% in amplitude, which the larger signal current more than repays.
+
+Trim out of range
+   Before that change the CG path was 2.8 dB stronger than the CS path and the trim
+   stopped at code 0. With the shunts the search lands on code 5 or 6.
+
+TIA noise ten times R_F
+   The first TIA had 18 pA/rtHz (CG) and 44 pA/rtHz (CS) at the input. NMOS current-source
+   loads (two thirds of the noise, half of it flicker) and large differential input
+   shunts were the cause. The first stage now has 1 kOhm poly loads into a CMFB-driven
+   shared sink, the pair carries 2 x 500 uA, and the noise is 5.1 and 14.9 pA/rtHz with
+   the present shunts.
+
+TIA operating point at the rail
+   The first TIA's operating point converged with the outputs at VDD and the pair off. An
+   NMOS follower from the sensed common mode was too weak at ss. A release inverter on the
+   sensed common mode now drives pull-ups on the first stage.
+
+TIA margins
+   Cutting C_c to move the crossing above the feedback zero dropped the common-mode margin
+   to 36 degrees; the loads were split 7:5 between the CMFB diodes and 100 fF put across
+   the sense resistors. In the second TIA the common-mode margin fell to 22 to 36 degrees
+   from the sink's gate capacitance, fixed with L 0.25 sink units and a degenerated CMFB
+   pair, and the differential margin fell to 13 degrees on the CS Q loop with its
+   switches open, fixed with a new C_c and R_z.
+
+TIA second operating point
+   The second TIA had an operating point with the outputs near 0.73 V, because the sink
+   had a floor above the tail current left when a high input common mode starved the
+   tail. Every sink unit now follows the CMFB diode. A further state with the outputs
+   near VSS showed up in one fixed-seed mismatch sample of the cgnr bench.
+
+Output common mode 84 mV off
+   The CMFB sink works at about 0.4 V while its diode sits at 0.86 V. The unit count was
+   refitted from 80 to 100. At ff, 85 C the first-stage drop put the sink in triode and
+   R_L went from 1.1 to 1.0 kOhm.
+
+Canceller
+---------
+
+Cascoded PMOS stack
+   See item S2 of the design review. The cascode and the sign switches were removed.
+
+Single-tail pair at L 0.15
+   The DC split between the two drains followed their voltages (30 against 70 uA). Two
+   tails with degeneration that carries no DC fixed it.
+
+Code-dependent phase
+   An RC lag at the I output, and a lag capacitor on the near source, made phase and
+   gain move with code or with the sign. Both were dropped; the solve uses measured
+   responses instead.
+
+DC residual at RFIN
+   Sinks scaled by width gave -83 uA at full scale through narrow-width effects; unit
+   copies gave -14 uA. Tail and sink references then drifted apart over corners, so the
+   sink reference now copies a near tail, with drain-lead resistors setting the
+   reference V_DS. Raising the sink degeneration to 0.4 V pushed the copied tail into
+   triode (370 uA residual), so it stays at 0.3 V.
+
+Disabled sinks on RFIN
+   A floating sink source left its channel on (0.27 pF at code 0), and once its gate
+   rose a threshold above RFIN the sink fed current backwards (0.9 mS). The gate of a
+   disabled sink is now pulled to VSS.
+
+Tail current low at ss
+   The cell switch ran at a higher current density than the reference switch (13% low).
+   Both are now 5 um per 50 uA. Full scale at ss still falls short of 1.5 mA on some
+   signs because the constant-gm bias drops to 0.72 times at ss, -40 C.
+
+RFIN capacitance 1.2 pF
+   The first canceller put 1.2 pF on RFIN (3.06 pF with the pad and the LNTA, S11
+   -8.8 dB). Bits drawn as multi-finger devices with shared drains, L 0.18 near devices
+   and narrower sinks brought it to 0.45 to 0.5 pF (S11 -10.9 dB).
+
+Bias
+----
+
+gm tracking
+   With the beta multiplier at gm/ID 10, G Rs at ss, -40 C came out 0.85. A wider pair
+   near weak inversion gives 0.90, and L 0.15 in the core was worse (0.78) because its
+   two devices sit at very different V_DS.
+
+Netlists
+--------
+
+``m=`` on parameterised subcircuit instances
+   ``m=`` on an instance whose subcircuit contains another subcircuit with parameters
+   broke the ngspice parse once the netlist had been rewritten without the ``params:``
+   keyword (errors on an unrelated ``tia_cs_feedback`` instance). The canceller cells
+   now take a ``units`` parameter.

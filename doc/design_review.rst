@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation, and a second
+reading of the plan added two cases. Each finding below names the case that fails, how
+serious it is, what was done, and the run that now shows it. Figures quoted here come
+from the schematic and name the bench and corner that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - NMOS canceller stack (tail, pair, cascode) under RFIN at 0.6 V with the replica
+       swinging 0.2 V clips the tail at tt and ff.
+     - serious
+     - PMOS cells hung from VDD, sourcing into RFIN, with degenerated NMOS sinks that
+       remove their DC. The PMOS stack with a shared cascode did not fit either (case S2).
+     - ``cell1`` deck, run inside the ``leak`` bench at every corner: least
+       V_DS - V_DSsat of tail, pair and sink over a replica cycle.
+   * - R2
+     - Canceller noise at RFIN near twice its 0.45 budget once tails and sinks are counted.
+     - serious
+     - Class-A current held near 1.5 times the null, every DC source degenerated, shares
+       budgeted per item (0.85 in all).
+     - ``nf`` prints ``canceller_share`` at every corner and temperature.
+   * - R3
+     - RFIN capacitance of 1.7 to 2.9 pF turns the CG/CS phase error into less than
+       15 dB of CG-noise rejection at ss.
+     - serious
+     - Cascoded CS device, shared-drain canceller bits, and C_eq at the CG drain sized
+       by a sweep of ``cgnr``.
+     - ``s11`` prints ``rfin_cap_pf`` at 525 MHz; ``cgnr`` at every corner and in the
+       mismatch samples.
+   * - R4
+     - With C_F fixed, the CG TIA pole moves with the trim code.
+     - serious
+     - C_F bank switched by the same TRIM bits, fitted so that R_F C_F stays within a few
+       percent of the 60 MHz pole.
+     - ``cgnr`` at ss prints the rejection with TRIM forced to 0 and to 15 beside the
+       searched result.
+   * - R5
+     - A 0.6 V baseband common mode leaves the PMOS pair's tail without headroom at ss,
+       -40 C.
+     - serious
+     - Common mode at about 0.4 V from the bias block (0.33 V at ss, -40 C).
+     - ``stab`` prints ``tail_vsd_min_v`` and ``pair_current_ua`` at every corner and
+       temperature.
+   * - R6
+     - Without DC blocks the CG drain is pulled to the TIA common mode and R_CG pushes
+       1.7 mA into the TIA inputs.
+     - serious
+     - MIM DC blocks at both LNTA outputs.
+     - ``rx`` prints the headroom of the CG and CS devices and ``tia_input_dc_ua``.
+   * - R7
+     - REPLICA with no DC bias holds every cell off.
+     - minor
+     - MIM coupling at REPLICA, gate bias through 20 kOhm.
+     - ``leak`` prints ``canceller_current_ma``.
+   * - R8
+     - The leakage code solved from one large-signal run can leave exactly 20 dB at ss.
+     - serious
+     - One refinement with the same axis responses; the known codes take the signs that a
+       small-signal solve predicts.
+     - ``leak`` prints both codes and both rejections, and the CS-I TIA output stage's
+       least and peak current over its bias in the canceller-off run.
+   * - R9
+     - CI on a 2-core machine runs out of its 120 minutes.
+     - serious
+     - Searches in one ngspice session, 40 ns and 80 ns windows, judged transients of
+       at most 120 ns, KLU for the whole-receiver transients.
+     - The README records the CPU minutes of each bench in the last full run.
+   * - R10
+     - At ff, 85 C the DC return and R_CG drop more, driving the sink and the CG device
+       out of saturation.
+     - serious
+     - R_CG, R_CS and the sink sized for ff; RFIN follows a replica of the sink's own drop.
+     - ``rx`` prints ``sink_headroom_v``, ``sink_rout_kohm`` and the CG headroom at every
+       corner.
+   * - R11
+     - The rejection budget left out G Rs and a full trim step.
+     - minor
+     - Both terms are in the budget.
+     - ``cgnr`` at every corner and in the mismatch samples.
+   * - R12
+     - The plan's NF risk threshold was wrong by its own formula.
+     - minor
+     - Corrected in the plan; no design change.
+     - None needed.
+   * - R13
+     - The CG gate needs about 1.55 V at ss, -40 C, too close to 1.71 V for its bias.
+     - serious
+     - CG device in its own p-well with the body on RFIN; RFIN set by a replica of the
+       sink drop.
+     - ``rx`` prints ``cg_gate_v`` and ``cg_gate_driver_headroom_v`` at every corner.
+   * - S1
+     - After a 1 us supply ramp the TIA outputs rise to VDD, the inputs follow through
+       R_F, the PMOS pair is off and the receiver stays dead.
+     - serious
+     - Held for the first TIA: it latched at tt and ss. A release inverter on the sensed
+       output common mode lifts the first-stage nodes while the outputs sit high.
+     - ``start`` ramps the bias with one CG and one CS TIA and counts their output
+       common-mode settling in ``time_us``.
+   * - S2
+     - PMOS cells with per-cell sign switches and a shared PMOS cascode do not fit under
+       1.71 V at ss, -40 C.
+     - serious
+     - Held: the one-cell deck of that stack gave tail and pair margins of -0.14 V at ss
+       and -0.05 V at tt. The cascode and sign switches were removed; the sign is chosen
+       by routing the replica to either gate of every pair of an axis, and the near drain
+       goes straight to RFIN.
+     - ``cell1`` inside ``leak``; RFIN capacitance in ``s11``.
