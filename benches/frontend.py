@@ -143,8 +143,8 @@ def receiver(env, title, params, lo=True, extra=""):
     lines.append("xdut vdd vss rfin replica lo0 lo1 lo2 lo3 cen " + " ".join(CODE_PINS) + " "
                  + " ".join(TRIM_PINS) + " " + " ".join(OUTPUTS) + " peplex")
     lines.append(extra)
-    # KLU takes about a quarter off the whole-receiver transients; no .noise runs on this deck
-    lines.append(".options klu")
+    # no KLU here: at ff it gave a transient with half the RF signal at RFIN once the
+    # canceller was on, where the default solver agrees with the canceller-off run
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

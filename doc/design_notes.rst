@@ -122,8 +122,14 @@ gm tracking
    near weak inversion gives 0.90, and L 0.15 in the core was worse (0.78) because its
    two devices sit at very different V_DS.
 
-Netlists
---------
+Netlists and simulator
+----------------------
+
+KLU in the receiver transients
+   With ``.options klu`` the ff rx transient gave 18.6 dB of gain with the canceller at
+   its test code and 23.8 dB with it off; the RF tone at RFIN was half its size although
+   no canceller device carried that current. The same deck on the default solver gives
+   23.7 dB with the canceller on. KLU is no longer used in any bench.
 
 ``m=`` on parameterised subcircuit instances
    ``m=`` on an instance whose subcircuit contains another subcircuit with parameters
