@@ -129,10 +129,16 @@ def receiver(env, title, params, lo=True, extra=""):
         "rrep reps replica 50",
     ]
     period = 1 / F_LO
+    edge = 50e-12
     for phase in range(4):
-        if lo:
-            lines.append(f"vlo{phase} los{phase} 0 pulse(0 {{vdd}} {phase * period / 4:.4g} 50p 50p "
-                         f"{period / 4 - 50e-12:.4g} {period:.4g})")
+        if lo and phase == 0:
+            # LO0 starts high, so that the operating point has one switch of each mixer on
+            # and the RF nodes at the baseband common mode, as in the running steady state
+            lines.append(f"vlo0 los0 0 pulse({{vdd}} 0 {period / 4 - edge / 2:.4g} {edge:.4g} {edge:.4g} "
+                         f"{3 * period / 4 - edge:.4g} {period:.4g})")
+        elif lo:
+            lines.append(f"vlo{phase} los{phase} 0 pulse(0 {{vdd}} {phase * period / 4 - edge / 2:.4g} "
+                         f"{edge:.4g} {edge:.4g} {period / 4 - edge:.4g} {period:.4g})")
         else:
             lines.append(f"vlo{phase} los{phase} 0 {{vdd*{1 if phase == 0 else 0}}}")
         lines.append(f"rlo{phase} los{phase} lo{phase} 50")
