@@ -50,6 +50,7 @@ def main():
         if env["corner"] == "ss" and not env["seed"]:
             fe.emit("rejection_trim0_db", rejection(session, 0))
             fe.emit("rejection_trim15_db", rejection(session, 15))
+    fe.emit_cpu()
     return 0
 
 

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -185,6 +186,14 @@ def emit(name, value, unit=""):
         raise BenchError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
     sys.stdout.flush()
+
+
+def emit_cpu():
+    """CPU minutes of this bench run, its simulators included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    emit("cpu_minutes", seconds / 60)
 
 
 def ac_code(env, workdir, title="code solve from AC at RFIN"):

@@ -80,6 +80,7 @@ def main():
     fe.emit("duplex_gain_db", db(abs(received[0]) / (fe.TONE / 2)))
     fe.emit("power_mw", supply * env["vdd"] * 1e3)
     fe.emit("canceller_current_ma", (supply - supply_off) * 1e3)
+    fe.emit_cpu()
     return 0
 
 

@@ -163,6 +163,7 @@ def main():
     fe.emit("cg_weight_over_code8", trim_ratio)
     fe.emit("lnta_factor_rf", total[(1, 1)] / source[1])
     fe.emit("tia_share", baseband / (fold.CONVERSION ** 2 * (source[1] + source[-1])))
+    fe.emit_cpu()
     return 0
 
 

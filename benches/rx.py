@@ -40,6 +40,7 @@ def main():
     amplitudes = fe.tones(time, waves, fe.IQ, fe.F_IF)
     fe.emit("gain_db", db(abs(amplitudes[0]) / (fe.TONE / 2)))
     fe.emit("gain_q_db", db(abs(amplitudes[1]) / (fe.TONE / 2)))
+    fe.emit_cpu()
     return 0
 
 

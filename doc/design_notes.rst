@@ -131,6 +131,19 @@ KLU in the receiver transients
    no canceller device carried that current. The same deck on the default solver gives
    23.7 dB with the canceller on. KLU is no longer used in any bench.
 
+Trapezoidal ringing in one mismatch sample
+   In mismatch sample 5 of the cgnr bench the CG-noise rejection came out at -11 dB. The
+   same sample's rx transient gave 8.9 dB of gain with the RF tone at RFIN at a sixth of
+   its size, while its operating point and AC input impedance were normal. With
+   ``method=gear`` the transient gives 24.8 dB, as the nominal circuit does, and with a
+   tighter reltol on the trapezoidal rule it still gave 18.8 dB. Every simulation now
+   integrates with Gear (``[spice] options`` of the configuration).
+
+Mixer RF nodes at the operating point
+   With every LO phase low at t = 0 the mixers' RF nodes float at the operating point
+   and settle from tens of millivolts once the LO starts. LO0 now starts high, so one
+   switch of each mixer is on at the operating point.
+
 ``m=`` on parameterised subcircuit instances
    ``m=`` on an instance whose subcircuit contains another subcircuit with parameters
    broke the ngspice parse once the netlist had been rewritten without the ``params:``
