@@ -21,7 +21,7 @@ xrcg1 vdd dcg 0 sky130_fd_pr__res_high_po w=5.73 l=19.9
 xrcg2 vdd dcg 0 sky130_fd_pr__res_high_po w=5.73 l=19.9
 xrcg3 vdd dcg 0 sky130_fd_pr__res_high_po w=5.73 l=19.9
 xrcg4 vdd dcg 0 sky130_fd_pr__res_high_po w=5.73 l=19.9
-xceq dcg 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xceq dcg 0 sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 m=2
 cdraincg dcg 0 0.1p
 xdbg dcg rfcg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15
 * CS: R_CS 100 ohm to VDD, the cascode drain and the 80 pF DC block
