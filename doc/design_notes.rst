@@ -139,6 +139,20 @@ Trapezoidal ringing in one mismatch sample
    tighter reltol on the trapezoidal rule it still gave 18.8 dB. Every simulation now
    integrates with Gear (``[spice] options`` of the configuration).
 
+Kit diode at RFIN
+   The RF at RFIN depended on the time step. With the -40 dBm trim tone at tt it came
+   out at 2.91 mV with Gear at 10 ps, 3.35 mV at 5 ps and 3.28 mV with the trapezoidal
+   rule, with a second harmonic at -22 dBc and six Newton iterations a time point. A
+   tighter reltol (1e-5) did not cure it. The cause was the kit's pw2dn diode that stood
+   for the CG p-well junction. Its model divides a series resistance of 9e-10 ohm by the
+   area, which leaves a few picoohms between RFIN and the diode and a matrix that cannot
+   be solved to the precision of a millivolt signal. With the junction as a linear 81 fF
+   (the diode's own capacitance at tt) the reading is 3.15 mV within 0.3% from 5 to 40 ps,
+   on either rule, at 2.8 iterations a point. The two entries above show the same
+   symptom, an RF tone at RFIN far below its size. With the capacitor, the ff rx
+   transient on KLU gives 23.20 dB, as on the default solver. The trapezoidal case of
+   sample 5 was not run again, and Gear stays.
+
 Mixer RF nodes at the operating point
    With every LO phase low at t = 0 the mixers' RF nodes float at the operating point
    and settle from tens of millivolts once the LO starts. LO0 now starts high, so one
