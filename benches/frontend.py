@@ -21,9 +21,13 @@ F_IF = 25e6
 F_RF = F_LO + F_IF
 F_LEAK = 600e6
 F_LEAK_IF = F_LEAK - F_LO
+# every tone of the receive and leakage runs is a multiple of 25 MHz, so 40 ns hold whole
+# periods of each; the CG-noise run adds 37.5 MHz and needs 80 ns
 WINDOW = 80e-9
 SHORT_WINDOW = 40e-9
 SETTLE = 40e-9
+# largest time step: 5, 10, 20 and 40 ps gave trim readings within 0.3% of each other
+STEP = 20e-12
 RS = 50.0
 
 
@@ -160,7 +164,7 @@ def set_params(session, params):
     session.command("\n".join(f"alterparam {k}={v}" for k, v in params.items()) + "\nreset")
 
 
-def transient(session, stop, nodes, step=10e-12):
+def transient(session, stop, nodes, step=STEP):
     """One transient from the operating point; returns time and the named node voltages."""
     vectors = [node if node.startswith(("i(", "@")) else f"v({node})" for node in nodes]
     # a little past the window, so that its last point is inside the data
@@ -173,7 +177,7 @@ def differential(waves, positive, negative):
     return waves[positive] - waves[negative]
 
 
-def tones(time, waves, pairs, frequency, start=SETTLE, stop=SETTLE + WINDOW):
+def tones(time, waves, pairs, frequency, start=SETTLE, stop=SETTLE + SHORT_WINDOW):
     """Complex amplitude at `frequency` of each differential pair."""
     return np.array([tone(time, differential(waves, p, n), frequency, start, stop) for p, n in pairs])
 

@@ -23,10 +23,10 @@ NODES = ["outip", "outin", "outqp", "outqn", "i(vdd)"]
 OUTPUT_STAGE = "@m.xdut.xtcsi.xota.xcore.xmno1.msky130_fd_pr__nfet_01v8[id]"
 
 
-def run(session, params, window=fe.SHORT_WINDOW, extra=()):
-    """One transient; the 100 MHz leakage needs 40 ns, the 25 MHz tone 80 ns."""
+def run(session, params, extra=()):
+    """One transient; 40 ns hold whole periods of the 100 MHz leakage and the 25 MHz tone."""
     fe.set_params(session, params)
-    stop = fe.SETTLE + window
+    stop = fe.SETTLE + fe.SHORT_WINDOW
     time, waves = fe.transient(session, stop, NODES + list(extra))
     leakage = fe.tones(time, waves, fe.IQ, fe.F_LEAK_IF, fe.SETTLE, stop)
     inside = (time >= fe.SETTLE) & (time <= stop)
@@ -58,7 +58,7 @@ def main():
         first = solve.solve(off, *units)
         _, _, residual, _ = run(session, dict(base, **fe.code_params(*first)))
         final = solve.refine(first, residual, *units)
-        time, waves, leakage, supply = run(session, dict(base, a_rf=fe.TONE, **fe.code_params(*final)), fe.WINDOW)
+        time, waves, leakage, supply = run(session, dict(base, a_rf=fe.TONE, **fe.code_params(*final)))
         received = fe.tones(time, waves, fe.IQ, fe.F_IF)
 
     # one canceller cell over a replica cycle, at this corner

@@ -72,8 +72,10 @@ from the schematic and name the bench and corner that made them.
    * - R9
      - CI on a 2-core machine runs out of its 120 minutes.
      - serious
-     - Searches in one ngspice session, 40 ns and 80 ns windows, judged transients of
-       at most 120 ns, KLU for the whole-receiver transients.
+     - Searches and solves in one ngspice session, 40 ns windows (80 ns for the two IFs
+       of the CG-noise run), trim reads 20 ns after their start, steps of at most 20 ps,
+       and the RFIN junction as a linear capacitor, whose kit diode had doubled the
+       Newton work of every receiver transient.
      - The README records the CPU minutes of each bench in the last full run.
    * - R10
      - At ff, 85 C the DC return and R_CG drop more, driving the sink and the CG device
