@@ -5,7 +5,8 @@ xcore rfin cgg csg casg dcg dcs vdd vss lnta_core
 * CG p-well to deep n-well junction, about 20 x 12 um around the CG device
 * A linear 81 fF, the kit's pw2dn diode (area 240, perim 64) at its 1.18 V of reverse bias at
 * tt. The diode itself puts rs/area, about 4 pOhm, in series at RFIN. That ruins the matrix:
-* Newton took six iterations a time point and the RF at RFIN moved by 10% with the time step.
+* Newton took six iterations a time point, and the RF at RFIN moved by up to 13% with the
+* time step.
 cdpw rfin vdd 81f
 
 * reference: ibn (50 uA) through a 1/40 copy of the return sink
