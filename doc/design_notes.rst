@@ -155,10 +155,10 @@ Kit diode at RFIN
 
 Sign-off CPU time
    The review of the first cut counted 161 CPU minutes for the whole sign-off against
-   100, and cgnr took 13.8 CPU minutes a run at tt here. Half of that was the kit diode
-   above. The rest went to windows longer than the tones need. Every tone of the rx and
-   leak runs is a multiple of 25 MHz, so one 40 ns period serves (the gain at tt moved by
-   0.001 dB against 80 ns). The trim reads start 20 ns after the operating point, where
+   100, and cgnr took 13.8 CPU minutes a run at tt here. With the kit diode above
+   replaced, and nothing else changed, it took 8.5. The rest went to windows longer than
+   the tones need. Every tone of the rx and leak runs is a multiple of 25 MHz, so one
+   40 ns period serves (the gain at tt moved by 0.001 dB against 80 ns). The trim reads start 20 ns after the operating point, where
    the mismatch is within 0.005 dB of its later value, and the time step is 20 ps. The
    CG-noise run keeps its 40 ns of settling, because in one mismatch sample the rejection
    still moved by 2 dB between 30 and 40 ns. The sign-off run of commit 74b2c8d took 90.1

@@ -7,7 +7,7 @@ from peplex.trim import Tester
 
 
 class SpiceTester(Tester):
-    def __init__(self, session, trim_params, frequency, settle, window, cg_pins, cs_pins, step=20e-12):
+    def __init__(self, session, trim_params, frequency, settle, window, cg_pins, cs_pins, step):
         self.session = session
         self.trim_params = trim_params
         self.frequency = frequency
