@@ -3,7 +3,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/peplex.toml
 
-.PHONY: all venv tables test leak rx signoff clean
+.PHONY: all venv tables test layout leak rx signoff clean
 
 all: test
 
@@ -22,6 +22,10 @@ tables: build/gmid/.done
 
 test: venv tables
 	$(VENV)/bin/python -m pytest -q tests
+
+# the drawn LNTA core and its picture
+layout: venv
+	$(VENV)/bin/python layout/lnta_core.py build/gds/lnta_core.gds doc/lnta_core.png
 
 # the whole receiver at tt: leakage cancelled and the -60 dBm tone received
 leak: tables

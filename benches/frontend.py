@@ -29,6 +29,9 @@ SETTLE = 40e-9
 # largest time step: 5, 10, 20 and 40 ps gave trim readings within 0.3% of each other
 STEP = 20e-12
 RS = 50.0
+PAD = 200e-15
+# the macro's estimated wire loads at the LNTA, as in circuits/peplex.spice
+WIRE_LOADS = {"rfin": "50f", "outcg": "30f", "outcs": "30f"}
 
 
 def open_circuit(dbm):
@@ -130,6 +133,7 @@ def receiver(env, title, params, lo=True, extra=""):
         f"vleak rfs2 rfs1 dc 0 ac {{a_leak}} {LEAK_PHASE:g} sin(0 {{a_leak}} {F_LEAK:g} 0 0 {LEAK_PHASE:g})",
         "rsrc rfs2 rfb 50",
         "cboard rfb rfin 1n",
+        f"cpad rfin vss {PAD:g}",
         f"vrep reps 0 dc 0 ac {{a_rep}} sin(0 {{a_rep}} {F_LEAK:g} 0 0 0)",
         "rrep reps replica 50",
     ]

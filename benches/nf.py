@@ -2,116 +2,27 @@
 TIAs with the combiner, folded over the 4-phase mixer's harmonics.
 
 ngspice has no periodic noise analysis, so this is an estimate.  The LNTA runs with
-each mixer holding LO0 on, its baseband pins on measuring sources at the common mode;
-the CG and CS currents are combined by the bench with the TIAs' transimpedances to
-the I output.  The TIAs run at 25 MHz with a noiseless stand-in for the source that
-a 25% switch shows them, 4 (R_switch + R_load).
+each mixer holding LO0 on and its baseband pins on measuring sources at the corner's
+common mode; the CG and CS currents are combined with the TIAs' transimpedances at the
+trim code.  The TIAs run in the whole macro with LO0 held on, so that they see the
+LNTA-side network through one switch, and only their own noise and the combiner's is
+counted there.
 """
 
 import re
 import sys
 
-import numpy as np
-
 import frontend as fe
 from peplex import fold
 from peplex.session import Session
+from peplex.trim import Tester, trim
 
 HARMONICS = (1, 3, 5, 7)
-TRIM = 8
-SWITCH = {"cg": 50.0, "cs": 15.0}
-LOAD = {"cg": 300.0, "cs": 100.0}
 SUFFIXES = (".id", ".1overf", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb",
             ".rd", ".rg", ".rs", "_1overf", "_thermal")
-
-
-def bias_loads():
-    # receiving diodes for the bias outputs that these decks leave unused
-    lines = []
-    for k in range(4):
-        lines.append(f"xload{k} ibp_t{k} ibp_t{k} vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 "
-                     "ad=4.06 as=4.06 pd=28.6 ps=28.6")
-    return lines
-
-
-def tia_deck(env):
-    """tia_cg and tia_cs of the I path, with the combiner and the pin loads."""
-    lines = [fe.header(env, "nf: TIA and combiner noise at 25 MHz"),
-             "vdd vdd 0 {vdd}",
-             "xbias vdd 0 ibn_l ibn_c ibp_c ibp_t0 ibp_t1 ibp_t2 ibp_t3 vcm bias",
-             "xnl ibn_l ibn_l 0 0 sky130_fd_pr__nfet_01v8 w=4.3 l=0.35 ad=1.25 as=1.25 pd=9.2 ps=9.2",
-             "xnc ibn_c ibn_c 0 0 sky130_fd_pr__nfet_01v8 w=4.3 l=0.35 ad=1.25 as=1.25 pd=9.2 ps=9.2",
-             "xpc ibp_c ibp_c vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=0.5 ad=9 as=9 pd=62.6 ps=62.6"]
-    lines += bias_loads()[2:]
-    lines += [f"v{pin} {pin} 0 {{vdd*{(TRIM >> (3 - k)) & 1}}}" for k, pin in enumerate(fe.TRIM_PINS)]
-    for path in ("cg", "cs"):
-        source = 4 * (SWITCH[path] + LOAD[path])
-        for side in ("p", "n"):
-            lines.append(f"rs{path}{side} {path}{side} {path}{side}b {source:g} noisy=0")
-            lines.append(f"cs{path}{side} {path}{side}b 0 1u")
-            sign = "" if side == "p" else "-"
-            lines.append(f"i{path}{side} 0 {path}{side} dc 0 ac {{{sign}0.5*a_{path}}}")
-    lines += [".param a_cg=1 a_cs=0",
-              "xtcg cgp cgn tcgp tcgn trim3 trim2 trim1 trim0 vcm ibp_t0 vdd 0 tia_cg",
-              "xtcs csp csn tcsp tcsn vcm ibp_t2 vdd 0 tia_cs",
-              "xcomb tcgp tcgn cgqp cgqn tcsp tcsn csqp csqn outip outin outqp outqn 0 combiner",
-              # Q-path TIAs with idle inputs, for the combiner's other arms
-              "xtcgq cgqip cgqin cgqp cgqn trim3 trim2 trim1 trim0 vcm ibp_t1 vdd 0 tia_cg",
-              "xtcsq csqip csqin csqp csqn vcm ibp_t3 vdd 0 tia_cs"]
-    for pin in fe.OUTPUTS:
-        lines.append(f"cl{pin} {pin} 0 1p")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
-
-
-def tia_figures(env, workdir):
-    with Session(tia_deck(env), workdir, name="nf_tia") as session:
-        gains = {}
-        for path in ("cg", "cs"):
-            session.command(f"alterparam a_cg={int(path == 'cg')}\nalterparam a_cs={int(path == 'cs')}\nreset")
-            session.command(f"ac lin 1 {fe.F_IF:g} {fe.F_IF:g}")
-            out = session.command("print v(outip)-v(outin)")
-            match = re.search(r"=\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)", out)
-            if not match:
-                raise fe.BenchError(f"no transimpedance for the {path} path")
-            gains[path] = abs(complex(float(match.group(1)), float(match.group(2))))
-        session.command("alterparam a_cg=1\nalterparam a_cs=0\nreset")
-        session.command(f"noise v(outip,outin) icgp lin 1 {fe.F_IF:g} {fe.F_IF:g}")
-        out = session.command("print onoise_spectrum")
-        match = re.search(r"onoise_spectrum\s*=\s*([-+0-9.eE]+)", out)
-        if not match:
-            raise fe.BenchError("no TIA output noise")
-        baseband = float(match.group(1)) ** 2
-    return gains, baseband
-
-
-def lnta_deck(env, code, gains):
-    lines = [fe.header(env, "nf: LNTA and canceller noise at RF"),
-             ".param " + " ".join(f"{k}={v}" for k, v in fe.code_params(*code).items()),
-             "vdd vdd 0 {vdd}",
-             "xbias vdd 0 ibn_l ibn_c ibp_c ibp_t0 ibp_t1 ibp_t2 ibp_t3 vcm bias"]
-    lines += bias_loads()
-    lines += ["vrf rfs 0 dc 0 ac 1",
-              "rsrc rfs rfb 50",
-              "cboard rfb rfin 1n",
-              "rrep replica 0 50",
-              "xlnta rfin outcg outcs ibn_l vdd 0 lnta",
-              "xcanc replica rfin cen " + " ".join(fe.CODE_PINS) + " ibp_c ibn_c vdd 0 canceller",
-              "vcen cen 0 {vdd*p_cen}"]
-    lines += [f"v{pin} {pin} 0 {{vdd*p_{pin}}}" for pin in fe.CODE_PINS]
-    lines += ["vlo0 lo0 0 {vdd}", "vlo1 lo1 0 0", "vlo2 lo2 0 0", "vlo3 lo3 0 0",
-              "xmcg outcg lo0 lo1 lo2 lo3 mgip mgin mgqp mgqn vdd 0 mixer wsw=21 wdrv=3",
-              "xmcs outcs lo0 lo1 lo2 lo3 msip msin msqp msqn vdd 0 mixer wsw=71 wdrv=8",
-              "vbb bb 0 0.4"]
-    for mixer in ("mg", "ms"):
-        for pin in ("ip", "in", "qp", "qn"):
-            lines.append(f"vm{mixer}{pin} {mixer}{pin} bb 0")
-    # combination: Z_cg i_cg - Z_cs i_cs, in volts at the I output; g_cg is set by the trim
-    lines += [f".param g_cg={gains['cg']:.6g}",
-              "hcg ncg 0 vmmgip {g_cg}",
-              f"hcs comb ncg vmmsip {-gains['cs']:.6g}",
-              ".end"]
-    return "\n".join(lines) + "\n"
+BASEBAND_BLOCKS = ("xtcgi.", "xtcgq.", "xtcsi.", "xtcsq.", "xcomb.", "xbias.")
+TIAS = ("xtcgi", "xtcgq", "xtcsi", "xtcsq")
+LISTED = 5
 
 
 def totals(names):
@@ -119,50 +30,227 @@ def totals(names):
             and not name.endswith(SUFFIXES)]
 
 
-def lnta_noise(env, workdir, code, gains):
-    densities = {}
-    canceller = {}
-    with Session(lnta_deck(env, code, gains), workdir, name="nf_lnta") as session:
-        # the production trim equalises the two paths' signal; here it is done exactly
-        session.command(f"ac lin 1 {fe.F_RF:g} {fe.F_RF:g}")
-        cg, cs = (abs(complex(*values)) for values in
-                  fe.read_complex(session, ["i(vmmgip)", "i(vmmsip)"]))
-        weight = gains["cs"] * cs / cg
-        session.command(f"alterparam g_cg={weight:.6g}\nreset")
+def device_name(name):
+    """onoise_m.xdut.xlnta.xcore.xcs.msky130... -> xlnta.xcore.xcs; numbered units -> xrcg*"""
+    parts = name[len("onoise_"):].split(".")
+    if len(parts) > 2:
+        parts = parts[1:-1]
+    parts = [part for part in parts if part != "xdut"]
+    last = re.sub(r"\d+$", "*", parts[-1])
+    return ".".join(parts[:-1] + [last])
+
+
+def spot_noise(session, output, source, frequency):
+    """Total and per-device output noise power densities at one frequency."""
+    session.command(f"noise {output} {source} lin 1 {frequency:g} {frequency:g} 1")
+    names = re.findall(r"^\s+(onoise\S*)\s*:", session.command("display"), re.MULTILINE)
+    wanted = totals(names)
+    if not wanted:
+        raise fe.BenchError(f"no noise contributions listed at {frequency:g} Hz")
+    _, values, _ = session.waveforms(["onoise_spectrum"] + wanted, name="noise", rows=1)
+    parts = {name: float(values[name][0]) ** 2 for name in wanted}
+    return float(values["onoise_spectrum"][0]) ** 2, parts
+
+
+def grouped(parts):
+    groups = {}
+    for name, value in parts.items():
+        key = device_name(name)
+        groups[key] = groups.get(key, 0.0) + value
+    return groups
+
+
+def report(title, fundamental, folded):
+    order = sorted(folded, key=folded.get, reverse=True)[:LISTED]
+    print(f"{title}: share of the antenna's noise at the fundamental, then over the harmonics")
+    for key in order:
+        print(f"  {key:40s} {fundamental.get(key, 0.0):7.3f} {folded[key]:7.3f}")
+
+
+# LNTA, canceller and mixers with the baseband held
+
+def lnta_deck(env, code):
+    lines = [fe.header(env, "nf: LNTA and canceller noise at RF"),
+             ".param " + " ".join(f"{k}={v}" for k, v in fe.code_params(*code).items()),
+             "vdd vdd 0 {vdd}",
+             "xbias vdd 0 ibn_l ibn_c ibp_c ibp_t0 ibp_t1 ibp_t2 ibp_t3 vcm bias"]
+    # receiving diodes for the TIA bias lines, which no block of this deck uses
+    for k in range(4):
+        lines.append(f"xload{k} ibp_t{k} ibp_t{k} vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 "
+                     "ad=4.06 as=4.06 pd=28.6 ps=28.6")
+    lines += [".param a_src=1 a_zcg=0 a_zcs=0",
+              "vrf rfs 0 dc 0 ac {a_src}",
+              "rsrc rfs rfb 50",
+              "cboard rfb rfin 1n",
+              f"cpad rfin 0 {fe.PAD:g}",
+              "rrep replica 0 50",
+              "xlnta rfin outcg outcs ibn_l vdd 0 lnta",
+              "xcanc replica rfin cen " + " ".join(fe.CODE_PINS) + " ibp_c ibn_c vdd 0 canceller",
+              "vcen cen 0 {vdd*p_cen}"]
+    lines += [f"v{pin} {pin} 0 {{vdd*p_{pin}}}" for pin in fe.CODE_PINS]
+    lines += ["vlo0 lo0 0 {vdd}", "vlo1 lo1 0 0", "vlo2 lo2 0 0", "vlo3 lo3 0 0",
+              "xmcg outcg lo0 lo1 lo2 lo3 mgip mgin mgqp mgqn vdd 0 mixer_cg",
+              "xmcs outcs lo0 lo1 lo2 lo3 msip msin msqp msqn vdd 0 mixer_cs",
+              "ebb bb 0 vcm 0 1",
+              "izcg 0 outcg dc 0 ac {a_zcg}",
+              "izcs 0 outcs dc 0 ac {a_zcs}"]
+    # the macro's wire loads on these nodes
+    lines += [f"cw{node} {node} 0 {value}" for node, value in fe.WIRE_LOADS.items()]
+    for mixer in ("mg", "ms"):
+        for pin in ("ip", "in", "qp", "qn"):
+            lines.append(f"vm{mixer}{pin} {mixer}{pin} bb 0")
+    # combination: Z_cg i_cg - Z_cs i_cs, in volts at the I output
+    lines += [".param g_cg=1 g_cs=1",
+              "hcg ncg 0 vmmgip {g_cg}",
+              "hcs comb ncg vmmsip {-g_cs}",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# the TIAs and the combiner, each input behind what the mixer shows it
+
+class AcTester(Tester):
+    """The production trim's readings, from AC currents of the LNTA's own sizes."""
+
+    def __init__(self, session):
+        self.session = session
+
+    def set_trim(self, code):
+        fe.set_params(self.session, fe.trim_params(code))
+
+    def read(self):
+        self.session.command(f"ac lin 1 {fe.F_IF:g} {fe.F_IF:g}")
+        cg, cs = fe.read_complex(self.session, ["v(tcgp)-v(tcgn)", "v(tcsp)-v(tcsn)"])
+        return complex(*cg), complex(*cs)
+
+
+def tia_deck(env, sources):
+    lines = [fe.header(env, "nf: TIA and combiner noise at 25 MHz"),
+             ".param a_cg=0 a_cs=0 " + " ".join(f"{k}={v}" for k, v in fe.trim_params(0).items()),
+             "vdd vdd 0 {vdd}",
+             "xbias vdd 0 ibn_l ibn_c ibp_c ibp_t0 ibp_t1 ibp_t2 ibp_t3 vcm bias",
+             # receiving diodes for the LNTA and canceller lines only
+             "xnl ibn_l ibn_l 0 0 sky130_fd_pr__nfet_01v8 w=4.3 l=0.35 ad=1.25 as=1.25 pd=9.2 ps=9.2",
+             "xnc ibn_c ibn_c 0 0 sky130_fd_pr__nfet_01v8 w=4.3 l=0.35 ad=1.25 as=1.25 pd=9.2 ps=9.2",
+             "xpc ibp_c ibp_c vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=0.5 ad=9 as=9 pd=62.6 ps=62.6"]
+    lines += [f"v{pin} {pin} 0 {{vdd*p_{pin}}}" for pin in fe.TRIM_PINS]
+    for path in ("cg", "cs"):
+        for quadrature in ("", "q"):
+            for side in ("p", "n"):
+                node = f"{path}{quadrature}{side}"
+                lines.append(f"rs{node} {node} {node}b {sources[path]:.6g} noisy=0")
+                lines.append(f"cs{node} {node}b 0 1u")
+                lines.append(f"cw{node} {node} 0 30f")
+        sign = {"p": "", "n": "-"}
+        lines += [f"i{path}{side} 0 {path}{side} dc 0 ac {{{sign[side]}0.5*a_{path}}}" for side in ("p", "n")]
+    lines += ["xtcgi cgp cgn tcgp tcgn trim3 trim2 trim1 trim0 vcm ibp_t0 vdd 0 tia_cg",
+              "xtcgq cgqp cgqn cgqop cgqon trim3 trim2 trim1 trim0 vcm ibp_t1 vdd 0 tia_cg",
+              "xtcsi csp csn tcsp tcsn vcm ibp_t2 vdd 0 tia_cs",
+              "xtcsq csqp csqn csqop csqon vcm ibp_t3 vdd 0 tia_cs",
+              "xcomb tcgp tcgn cgqop cgqon tcsp tcsn csqop csqon outip outin outqp outqn 0 combiner"]
+    for pin in ("outip", "outin", "outqp", "outqn", "tcgp", "tcgn", "tcsp", "tcsn"):
+        lines.append(f"cl{pin} {pin} 0 1p")
+    for pin in ("tcgp", "tcgn", "cgqop", "cgqon", "tcsp", "tcsn", "csqop", "csqon"):
+        lines.append(f"cw{pin} {pin} 0 30f")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def baseband(env, workdir, sources, currents):
+    with Session(tia_deck(env, sources), workdir, name="nf_tia") as session:
+        # the trim, on the LNTA's signal currents
+        fe.set_params(session, {"a_cg": currents["cg"], "a_cs": currents["cs"]})
+        result = trim(AcTester(session))
+        fe.set_params(session, fe.trim_params(result.code))
+
+        # transimpedances to the I output, per unit of differential current
+        gains = {}
+        for path in ("cg", "cs"):
+            fe.set_params(session, {"a_cg": int(path == "cg"), "a_cs": int(path == "cs")})
+            session.command(f"ac lin 1 {fe.F_IF:g} {fe.F_IF:g}")
+            gains[path] = abs(complex(*fe.read_complex(session, ["v(outip)-v(outin)"])[0]))
+
         session.command("op")
-        for n in HARMONICS:
-            for side in (-1, 1):
-                frequency = n * fe.F_LO + side * fe.F_IF
-                session.command(f"noise v(comb) vrf lin 1 {frequency:g} {frequency:g} 1")
-                names = re.findall(r"^\s+(onoise\S*)\s*:", session.command("display"), re.MULTILINE)
-                wanted = totals(names)
-                if "onoise_rsrc" not in wanted:
-                    raise fe.BenchError("no noise listed for the antenna resistor")
-                _, values, _ = session.waveforms(["onoise_spectrum"] + wanted, name="noise", rows=1)
-                total = float(values["onoise_spectrum"][0]) ** 2
-                source = float(values["onoise_rsrc"][0]) ** 2
-                parts = [name for name in wanted if ".xcanc." in name or name == "onoise_rrep"]
-                densities[(n, side)] = total
-                if n == 1:
-                    densities[("source", side)] = source
-                    canceller[side] = sum(float(values[name][0]) ** 2 for name in parts) / source
-    return densities, canceller, weight / gains["cg"]
+        tails = fe.read_values(session, [f"@m.{tia}.xota.xcore.xmpt.msky130_fd_pr__pfet_01v8[id]" for tia in TIAS])
+        _, parts = spot_noise(session, "v(outip,outin)", "icgp", fe.F_IF)
+    own = {name: value for name, value in parts.items() if any(block in name for block in BASEBAND_BLOCKS)}
+    if not any(".xtcgi." in name for name in own):
+        raise fe.BenchError("no noise listed for the CG TIA")
+    return result.code, gains, own, dict(zip(TIAS, tails))
+
+
+def mixer_sources(session):
+    """4 (R_switch + |Z_LNTA|) for each path at f_RF, from AC currents into the RF nodes."""
+    sources = {}
+    for path, mixer in (("cg", "mg"), ("cs", "ms")):
+        fe.set_params(session, {"a_src": 0, "a_zcg": int(path == "cg"), "a_zcs": int(path == "cs")})
+        session.command(f"ac lin 1 {fe.F_RF:g} {fe.F_RF:g}")
+        voltage, current = (complex(*value) for value in
+                            fe.read_complex(session, [f"v(out{path})", f"i(vm{mixer}ip)"]))
+        switch = abs(voltage / current)
+        network = abs(voltage / (1 - current))
+        print(f"{path} mixer: switch {switch:.1f} ohm, LNTA side {network:.1f} ohm at f_RF")
+        sources[path] = 4 * (switch + network)
+    fe.set_params(session, {"a_src": 1, "a_zcg": 0, "a_zcs": 0})
+    return sources
+
+
+def rf_noise(session, gains):
+    densities = {}
+    parts = {}
+    fe.set_params(session, {"g_cg": f"{gains['cg']:.6g}", "g_cs": f"{gains['cs']:.6g}"})
+    session.command("op")
+    for n in HARMONICS:
+        for side in (-1, 1):
+            total, contributions = spot_noise(session, "v(comb)", "vrf", n * fe.F_LO + side * fe.F_IF)
+            if "onoise_rsrc" not in contributions:
+                raise fe.BenchError("no noise listed for the antenna resistor")
+            densities[(n, side)] = total
+            parts[(n, side)] = contributions
+    return densities, parts
 
 
 def main():
     env = fe.environment()
     workdir = fe.Path(env["dir"])
     code, _, _ = fe.ac_code(env, workdir)
-    gains, baseband = tia_figures(env, workdir)
-    densities, canceller, trim_ratio = lnta_noise(env, workdir, code, gains)
-    total = {key: value for key, value in densities.items() if key[0] != "source"}
-    source = {side: densities[("source", side)] for side in (-1, 1)}
-    factor = fold.noise_factor(total, source, baseband, env["temp"] + 273.15)
+    with Session(lnta_deck(env, code), workdir, name="nf_lnta") as session:
+        session.command(f"ac lin 1 {fe.F_RF:g} {fe.F_RF:g}")
+        cg, cs = (abs(complex(*values)) for values in fe.read_complex(session, ["i(vmmgip)", "i(vmmsip)"]))
+        sources = mixer_sources(session)
+        trim_code, gains, tia_parts, tails = baseband(env, workdir, sources, {"cg": cg, "cs": cs})
+        densities, rf_parts = rf_noise(session, gains)
+
+    source = {side: rf_parts[(1, side)]["onoise_rsrc"] for side in (-1, 1)}
+    source_both = source[-1] + source[1]
+    weights = fold.weights(max(HARMONICS))
+    baseband_total = sum(tia_parts.values())
+    factor = fold.noise_factor(densities, source, baseband_total, env["temp"] + 273.15)
+
+    # contributors, as shares of the antenna's own noise at this temperature
+    fundamental = {}
+    folded = {}
+    for (n, side), contributions in rf_parts.items():
+        for key, value in grouped(contributions).items():
+            if key == "rsrc":
+                continue
+            folded[key] = folded.get(key, 0.0) + weights[n] * value / source_both
+            if n == 1:
+                fundamental[key] = fundamental.get(key, 0.0) + value / source_both
+    canceller = sum(value for key, value in fundamental.items() if key.startswith("xcanc") or key == "rrep")
+    tia_shares = {key: value / (fold.CONVERSION ** 2 * source_both) for key, value in grouped(tia_parts).items()}
+
+    for tia, current in tails.items():
+        print(f"{tia} tail current {abs(current) * 1e3:.3f} mA")
+    report("RF contributors", fundamental, folded)
+    report("baseband contributors", tia_shares, tia_shares)
+
     fe.emit("nf_dsb_db", fold.figure_db(factor))
-    fe.emit("canceller_share", canceller[1])
-    fe.emit("cg_weight_over_code8", trim_ratio)
-    fe.emit("lnta_factor_rf", total[(1, 1)] / source[1])
-    fe.emit("tia_share", baseband / (fold.CONVERSION ** 2 * (source[1] + source[-1])))
+    fe.emit("trim_code", trim_code)
+    fe.emit("canceller_share", canceller)
+    fe.emit("lnta_factor_rf", densities[(1, 1)] / source[1])
+    fe.emit("tia_share", baseband_total / (fold.CONVERSION ** 2 * source_both))
+    fe.emit("tia_tail_min_ma", min(abs(current) for current in tails.values()) * 1e3)
     fe.emit_cpu()
     return 0
 

@@ -34,8 +34,8 @@ xrcs6 vdd dcs 0 sky130_fd_pr__res_high_po w=5.73 l=9.31
 cdraincs dcs 0 0.2p
 xdbs dcs rfcs sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44
 
-xmixcg rfcg lo0 lo1 lo2 lo3 inp_cgi inn_cgi inp_cgq inn_cgq vdd 0 mixer wsw=21
-xmixcs rfcs lo0 lo1 lo2 lo3 inp_csi inn_csi inp_csq inn_csq vdd 0 mixer wsw=71
+xmixcg rfcg lo0 lo1 lo2 lo3 inp_cgi inn_cgi inp_cgq inn_cgq vdd 0 mixer_cg
+xmixcs rfcs lo0 lo1 lo2 lo3 inp_csi inn_csi inp_csq inn_csq vdd 0 mixer_cs
 
 * TIAs, each opened between its OTA core and everything that the core drives
 * The break cuts the differential loop through R_F and the common-mode loop through the

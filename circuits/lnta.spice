@@ -2,12 +2,13 @@
 .subckt lnta rfin outcg outcs ibn vdd vss
 xcore rfin cgg csg casg dcg dcs vdd vss lnta_core
 
-* CG p-well to deep n-well junction, about 20 x 12 um around the CG device
-* A linear 81 fF, the kit's pw2dn diode (area 240, perim 64) at its 1.18 V of reverse bias at
-* tt. The diode itself puts rs/area, about 4 pOhm, in series at RFIN. That ruins the matrix:
-* Newton took six iterations a time point, and the RF at RFIN moved by up to 13% with the
-* time step.
-cdpw rfin vdd 81f
+* CG p-well to deep n-well junction
+* The drawn well (121 um2, 44.5 um of edge) gives 44 fF by the kit's pw2dn at 1.18 V of
+* reverse bias, tt, and the extraction holds about 14.5 fF of it as overlap capacitance, so
+* 30 fF is added here. It is a linear capacitor because the diode's model puts rs/area,
+* about 4 pOhm, in series at RFIN, which ruins the matrix: Newton took six iterations a
+* time point, and the RF at RFIN moved by up to 13% with the time step.
+cdpw rfin vdd 30f
 
 * reference: ibn (50 uA) through a 1/40 copy of the return sink
 * gm/ID 10 -> 8.3 uA/um at L 0.5, V_DS 0.3 (tt table), 6 um for 50 uA
@@ -53,22 +54,24 @@ xrcgf cgrep cgg vss sky130_fd_pr__res_high_po w=1.41 l=85.6
 * CG gate decoupling, 10 pF
 xcgd cgg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
-* CS gate replica: 1/60 of the CS device and its cascode at 100 uA; the replica's own cascode
+* CS gate replica: 1/80 of the CS device and its cascode at 100 uA; the replica's own cascode
 * holds its drain where the CS drain sits, because L 0.15 makes the current follow V_DS
 xcsr csrepd csrep vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xcasr csrep casg csrepd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrb csrep csg vss sky130_fd_pr__res_high_po w=1.41 l=85.6
-* 7.2 pF against the CS device's 0.43 pF; bottom plate on the gate side
-xcc rfin csg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+* 10.8 pF against the CS device's 0.59 pF passes 0.94 of RFIN to its gate; bottom plate on
+* the gate side
+xcc rfin csg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
 * cascode gate at 0.72 VDD, 20 uA
 xrc1 vdd casg vss sky130_fd_pr__res_high_po w=1.41 l=107.4
 xrc2 casg vss vss sky130_fd_pr__res_high_po w=1.41 l=281
 xccas casg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* CG phase equaliser: (R_CG || mixer) C_eq matches Rs C_RFIN; 1.9 pF from a sweep of the cgnr
-* bench at tt (1.0 pF gave 20.9 dB, 1.8 pF 39.0 dB, 2.0 pF 38.3 dB, 2.5 pF 26.6 dB)
-xceq dcg vss sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 m=2
+* CG phase equaliser: (R_CG || mixer) C_eq matches Rs C_RFIN; 2.3 pF from a sweep of the cgnr
+* bench at tt with the pad and the 800 um CS device (1.9 pF gave 25.6 dB, 2.3 pF 29.5 dB,
+* 2.7 pF 28.5 dB)
+xceq dcg vss sky130_fd_pr__cap_mim_m3_1 w=23.83 l=23.83 m=2
 
 * output DC blocks, bottom plates on the mixer side: 27 pF CG, 79 pF CS
 xdbg dcg outcg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15
@@ -76,7 +79,7 @@ xdbs dcs outcs sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44
 * bottom plates to substrate, 12.4 aF/um2 of metal3; the kit's MIM model leaves them out
 cbpg outcg vss 0.17p
 cbps outcs vss 0.49p
-cbpc csg vss 45f
+cbpc csg vss 67f
 .ends lnta
 
 * ten 720 ohm units in series

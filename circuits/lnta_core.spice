@@ -4,10 +4,12 @@
 * body on its own source in an isolated p-well, which removes about 0.1 V of body effect from the CG gate
 xcg dcg cgg rfin rfin sky130_fd_pr__nfet_01v8 w=85 l=0.15 nf=10 ad=24.65 as=24.65 pd=171 ps=171
 
-* CS: gm 80 mS (n = 4) at 6 mA, gm/ID 13.3 -> 10.0 uA/um, fT 29 GHz (tt table), so 600 um and Cgg 0.43 pF
-xcs ncas csg vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=40 ad=174 as=174 pd=1201 ps=1201
-* cascode at gm/ID 10 -> 23.6 uA/um, 254 um; 240 um keeps its source pole near 20 GHz
-xcas dcs casg ncas vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=16 ad=69.6 as=69.6 pd=481 ps=481
+* CS: gm 106 mS (n = 5.3) at 8 mA, gm/ID 13.3 -> 10.0 uA/um, fT 29 GHz (tt table), so 800 um and
+* Cgg 0.59 pF. Its channel noise, a quarter of it flicker noise even at 525 MHz in the kit's
+* model, was the largest single share of the noise figure at 6 mA.
+xcs ncas csg vss vss sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=50 ad=232 as=232 pd=1601 ps=1601
+* cascode at gm/ID 10 -> 23.6 uA/um, 339 um; 320 um keeps its source pole near 20 GHz
+xcas dcs casg ncas vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=20 ad=92.8 as=92.8 pd=641 ps=641
 
 * R_CG 300 ohm: four 1.2 kOhm units (w 5.73: R = 72.8 + 56.6 l) share the 2 mA
 xrcg1 vdd dcg vss sky130_fd_pr__res_high_po w=5.73 l=19.9
@@ -15,11 +17,13 @@ xrcg2 vdd dcg vss sky130_fd_pr__res_high_po w=5.73 l=19.9
 xrcg3 vdd dcg vss sky130_fd_pr__res_high_po w=5.73 l=19.9
 xrcg4 vdd dcg vss sky130_fd_pr__res_high_po w=5.73 l=19.9
 
-* R_CS 100 ohm: six 600 ohm units for 6 mA; 0.6 V drop at tt leaves the cascode in saturation at ff
+* R_CS 75 ohm: eight 600 ohm units for 8 mA; 0.6 V drop at tt leaves the cascode in saturation at ff
 xrcs1 vdd dcs vss sky130_fd_pr__res_high_po w=5.73 l=9.31
 xrcs2 vdd dcs vss sky130_fd_pr__res_high_po w=5.73 l=9.31
 xrcs3 vdd dcs vss sky130_fd_pr__res_high_po w=5.73 l=9.31
 xrcs4 vdd dcs vss sky130_fd_pr__res_high_po w=5.73 l=9.31
 xrcs5 vdd dcs vss sky130_fd_pr__res_high_po w=5.73 l=9.31
 xrcs6 vdd dcs vss sky130_fd_pr__res_high_po w=5.73 l=9.31
+xrcs7 vdd dcs vss sky130_fd_pr__res_high_po w=5.73 l=9.31
+xrcs8 vdd dcs vss sky130_fd_pr__res_high_po w=5.73 l=9.31
 .ends lnta_core

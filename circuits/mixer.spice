@@ -1,6 +1,6 @@
 * Peplex 4-phase passive current-mode mixer with its LO drivers
 .subckt mixer rf lo0 lo1 lo2 lo3 bip bin bqp bqn vdd vss params: wsw=21 wdrv=3
-* wsw: switch width; V_GS 1.4, V_DS 0.05 -> 48.6 uA/um (tt table), 1.03 kOhm um, so 21 um for 50 ohm
+* wsw: switch width; V_GS 1.4, V_DS 0.05 -> 48.6 uA/um (tt table), 1.03 kOhm um, so 42 um for 25 ohm
 * and 71 um for 15 ohm
 * wdrv: last driver NMOS width, about 1 um per 10 fF of switch gate (Cgg 1.0 fF/um in the same table row)
 xd0 lo0 g0 vdd vss mixer_driver wdrv={wdrv}
@@ -24,3 +24,15 @@ xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w={0.33*wdrv} l=0.15 ad={0.096*wdrv} 
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w={2.5*wdrv} l=0.15 ad={0.725*wdrv} as={0.725*wdrv} pd={5*wdrv+0.58} ps={5*wdrv+0.58}
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w={wdrv} l=0.15 ad={0.29*wdrv} as={0.29*wdrv} pd={2*wdrv+0.58} ps={2*wdrv+0.58}
 .ends mixer_driver
+
+* CG side: 25 ohm switches. The switch's noise share goes as R_switch over |Z_LNTA|^2 at the
+* fundamental, and at the odd harmonics, where C_eq leaves the CG drain a low impedance, the
+* wider switch also passes more of the signal.
+.subckt mixer_cg rf lo0 lo1 lo2 lo3 bip bin bqp bqn vdd vss
+xmix rf lo0 lo1 lo2 lo3 bip bin bqp bqn vdd vss mixer wsw=42 wdrv=6
+.ends mixer_cg
+
+* CS side: 15 ohm switches
+.subckt mixer_cs rf lo0 lo1 lo2 lo3 bip bin bqp bqn vdd vss
+xmix rf lo0 lo1 lo2 lo3 bip bin bqp bqn vdd vss mixer wsw=71 wdrv=8
+.ends mixer_cs

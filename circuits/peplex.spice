@@ -7,9 +7,9 @@ xbias vdd vss ibn_lnta ibn_canc ibp_canc ibp_tia0 ibp_tia1 ibp_tia2 ibp_tia3 vcm
 xlnta rfin outcg outcs ibn_lnta vdd vss lnta
 xcanc replica rfin cen cis ci4 ci3 ci2 ci1 ci0 cqs cq4 cq3 cq2 cq1 cq0 ibp_canc ibn_canc vdd vss canceller
 
-* mixers: 50 ohm switches on the CG side, 15 ohm on the CS side
-xmcg outcg lo0 lo1 lo2 lo3 cgbip cgbin cgbqp cgbqn vdd vss mixer wsw=21 wdrv=3
-xmcs outcs lo0 lo1 lo2 lo3 csbip csbin csbqp csbqn vdd vss mixer wsw=71 wdrv=8
+* mixers
+xmcg outcg lo0 lo1 lo2 lo3 cgbip cgbin cgbqp cgbqn vdd vss mixer_cg
+xmcs outcs lo0 lo1 lo2 lo3 csbip csbin csbqp csbqn vdd vss mixer_cs
 
 * TIAs; the I-path outputs are also the test pins
 xtcgi cgbip cgbin tcgp tcgn trim3 trim2 trim1 trim0 vcm ibp_tia0 vdd vss tia_cg
@@ -20,6 +20,8 @@ xtcsq csbqp csbqn csqp csqn vcm ibp_tia3 vdd vss tia_cs
 xcomb tcgp tcgn cgqp cgqn tcsp tcsn csqp csqn outip outin outqp outqn vss combiner
 
 * estimated wire loads, dropped once a block is drawn and extracted
+* RFIN: the route from the pad to the LNTA core and the canceller; the core's own wiring is
+* in its extraction
 cwrf rfin vss 50f
 cwcg outcg vss 30f
 cwcs outcs vss 30f

@@ -6,30 +6,31 @@
 * bias mirror
 * gm/ID 11 -> 1.77 uA/um at L 0.5, V_DS 0.9, tt table: unit W 7 for 12.5 uA
 xmpd ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* unit as xmpd, 80 units for the 1 mA tail
-xmpt common ibp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 m=80 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* unit as xmpd, 160 units for the 2 mA tail; the input pair's noise sets a third of the
+* receiver's baseband share, so the first stage runs at twice the current it needs for speed
+xmpt common ibp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 m=160 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * input pair
 * The bodies sit on the common source, so the body effect takes nothing from the tail's
 * headroom at ss, -40 C.
-* gm/ID 13.5 -> 1.83 uA/um at L 0.18, V_DS 0.6, tt table: 280 um for 500 uA
-xmp1 d1 inp common common sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=28 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* gm/ID 13.5 -> 1.83 uA/um at L 0.18, V_DS 0.6, tt table: 560 um for 1 mA
+xmp1 d1 inp common common sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=56 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * as xmp1
-xmp2 d2 inn common common sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=28 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp2 d2 inn common common sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=56 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * first-stage loads
 * The differential load is a pair of resistors, whose noise current 4kT/R is a fraction
 * of a current source's at the same drop and has no flicker part. The CMFB drives the
 * shared sink at cmn, and its noise there is common mode.
-* 1.0 kOhm for 0.5 V at 500 uA: R = 72.8 + 56.7 l at w 5.73
-xrl1 d1 cmn vss sky130_fd_pr__res_high_po w=5.73 l=16.4
-xrl2 d2 cmn vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+* 0.5 kOhm for 0.5 V at 1 mA: R = 72.8 + 56.7 l at w 5.73
+xrl1 d1 cmn vss sky130_fd_pr__res_high_po w=5.73 l=7.53
+xrl2 d2 cmn vss sky130_fd_pr__res_high_po w=5.73 l=7.53
 * Every sink finger follows the CMFB diode xmnda, so the sink can fall to zero. A sink with
 * a floor above the tail current that is left when a high input common mode starves the
 * tail holds the outputs near 0.8 V, a second operating point.
-* gm/ID 8 -> 23.7 uA/um at L 0.25, V_DS 0.3, tt table: finger W 0.55 for 12.5 uA; 60
+* gm/ID 8 -> 23.7 uA/um at L 0.25, V_DS 0.3, tt table: finger W 0.55 for 12.5 uA; 120
 * fingers take about 60% of the tail at a balanced CMFB, and xmnx takes the rest
-xmna cmn cma vss vss sky130_fd_pr__nfet_01v8 w=33 l=0.25 nf=60 ad=4.87 as=4.87 pd=51.24 ps=51.24
+xmna cmn cma vss vss sky130_fd_pr__nfet_01v8 w=66 l=0.25 nf=120 ad=9.74 as=9.74 pd=102.5 ps=102.5
 
 * second stage
 * gm/ID 10 -> 16.0 uA/um at L 0.25, V_DS 0.3, tt table: 31 um for 500 uA
@@ -53,12 +54,13 @@ xrp1 pg1 ibp vss sky130_fd_pr__res_high_po w=0.35 l=137
 xrp2 pg2 ibp vss sky130_fd_pr__res_high_po w=0.35 l=137
 
 * Miller compensation
-* R_z 390 ohm and C_c 0.66 pF. The loop is hardest with a Q mixer's switches open, where
-* the input sees little but C_F and the feedback factor is near one.
+* R_z 390 ohm and C_c 1.32 pF, twice the capacitance for twice the input pair's gm, which
+* keeps the crossing where it was. The loop is hardest with a Q mixer's switches open,
+* where the input sees little but C_F and the feedback factor is near one.
 xrz1 d1 z1 vss sky130_fd_pr__res_high_po w=1.41 l=0.5
-xcc1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcc1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 xrz2 d2 z2 vss sky130_fd_pr__res_high_po w=1.41 l=0.5
-xcc2 z2 outn sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcc2 z2 outn sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 
 * CMFB error amplifier
 * unit as xmpd, 8 units for 100 uA
@@ -102,9 +104,9 @@ xmnib cmd cmd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xmnia cmi cmd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 3.6 pF
 xcint cmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
-* gm/ID 8 -> 23.7 uA/um at L 0.25, V_DS 0.3, tt table: 40 um for 0.95 mA at full drive,
-* against the 0.1 to 0.55 mA that it carries
-xmnx cmn cmi vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=6.53 as=6.53 pd=47.6 ps=47.6
+* gm/ID 8 -> 23.7 uA/um at L 0.25, V_DS 0.3, tt table: 80 um for 1.9 mA at full drive,
+* against the 0.2 to 1.1 mA that it carries
+xmnx cmn cmi vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=16 ad=13.06 as=13.06 pd=95.2 ps=95.2
 
 * start-up release
 * With both outputs at VDD the inputs follow through R_F and the pair is off. The CMFB
@@ -115,7 +117,7 @@ xmnx cmn cmi vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=6.53 as=6.53 pd
 xmnsi release cms vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpsi release cms vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * strong enough to lift cmn against a sink still partly on
-xmpsu cmn release vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpsu cmn release vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends tia_core
 
 * output common-mode sense
@@ -133,14 +135,15 @@ xcore inp inn outp outn cms vcm ibp vdd vss tia_core
 xsense outp outn cms vss tia_sense
 .ends tia
 
-* CS side: R_F 0.8 kOhm, C_F 3.32 pF
+* CS side: R_F 0.64 kOhm, C_F 4.15 pF. The trim code of a nominal part then runs from about
+* 3 (ff) to 12 (ss, 85 C), which leaves mismatch room at both ends of the bank.
 .subckt tia_cs_feedback inp inn outp outn vss
 * R = 278 + 230.5 l at w 1.41
-xrfp outn inp vss sky130_fd_pr__res_high_po w=1.41 l=2.264
-xrfn outp inn vss sky130_fd_pr__res_high_po w=1.41 l=2.264
-* C = 2 fF/um2 (w + 0.15)(l + 0.15), two 1.66 pF plates
-xcfp outn inp sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=2
-xcfn outp inn sky130_fd_pr__cap_mim_m3_1 w=28.64 l=28.64 m=2
+xrfp outn inp vss sky130_fd_pr__res_high_po w=1.41 l=1.57
+xrfn outp inn vss sky130_fd_pr__res_high_po w=1.41 l=1.57
+* C = 2 fF/um2 (w + 0.15)(l + 0.15), two 2.07 pF plates
+xcfp outn inp sky130_fd_pr__cap_mim_m3_1 w=32.03 l=32.03 m=2
+xcfn outp inn sky130_fd_pr__cap_mim_m3_1 w=32.03 l=32.03 m=2
 * 19.8 pF from each input to VSS: the mixer's RF current at the sum and harmonic frequencies
 * needs a low impedance at baseband, in common mode too, or it is lost in the RF node
 xcinp inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11

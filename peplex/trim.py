@@ -12,9 +12,23 @@ from dataclasses import dataclass, field
 
 BITS = 4
 
+# A step between two reads may be off the bank's by half of itself, because a missing
+# or doubled bit puts it off by all of it. The transistor bank's steps come out up to 22%
+# short of the resistor ratio (cgnr at ss and ff), which leaves 0.07 dB of the smallest
+# step, 0.24 dB, for the noise of its two readings.
+STEP_TOLERANCE = 0.5
+
 
 class TrimError(RuntimeError):
     pass
+
+
+class TrimRangeError(TrimError):
+    """The weight lies outside the bank's range."""
+
+
+class TrimStepError(TrimError):
+    """The readings do not move with the code as the bank says."""
 
 
 class Tester(ABC):
@@ -37,6 +51,11 @@ class TrimResult:
     steps: list = field(default_factory=list)
 
 
+def bank_gain(code):
+    """CG gain at `code` relative to nominal, as the feedback bank scales R_F."""
+    return 0.75 + code / 30
+
+
 def mismatch_db(reading):
     """Gain mismatch CG over CS in dB, from one tester reading."""
     if not isinstance(reading, (tuple, list)) or len(reading) != 2:
@@ -53,8 +72,47 @@ def mismatch_db(reading):
     return 20 * math.log10(sizes[0] / sizes[1])
 
 
-def trim(tester, bits=BITS):
-    """Binary-search the code; returns the code and the mismatch before and after."""
+def bank_step_db(gain, start, end):
+    return 20 * math.log10(gain(end) / gain(start))
+
+
+def describe(steps):
+    return ", ".join(f"code {code}: {error:+.3f} dB" for code, error in steps)
+
+
+def check_steps(steps, gain):
+    moves = []
+    for (start, first), (end, second) in zip(steps, steps[1:]):
+        moves.append((start, end, second - first, bank_step_db(gain, start, end)))
+    wrong = [(start, end, seen, expected) for start, end, seen, expected in moves
+             if abs(seen - expected) > STEP_TOLERANCE * abs(expected)]
+    if not wrong:
+        return
+
+    if all(seen * expected < 0 for _, _, seen, expected in moves):
+        raise TrimStepError("the mismatch falls as the code rises, so the CG and CS channels are read "
+                            f"the wrong way round ({describe(steps)})")
+    start, end, seen, expected = wrong[0]
+    raise TrimStepError(f"from code {start} to {end} the mismatch moved {seen:+.3f} dB where the bank "
+                        f"gives {expected:+.3f} dB, so a trim bit is missing or far off ({describe(steps)})")
+
+
+def check_range(code, after, steps, gain, top):
+    if code == 0 and after > bank_step_db(gain, 0, 1):
+        raise TrimRangeError(f"the CG path is too strong even at code 0, {after:+.3f} dB is left against "
+                             f"one step of {bank_step_db(gain, 0, 1):.3f} dB ({describe(steps)})")
+    if code == top and -after > bank_step_db(gain, top - 1, top):
+        raise TrimRangeError(f"the CG path is too weak even at code {top}, {after:+.3f} dB is left against "
+                             f"one step of {bank_step_db(gain, top - 1, top):.3f} dB ({describe(steps)})")
+
+
+def trim(tester, bits=BITS, gain=bank_gain):
+    """Binary-search the code; returns the code and the mismatch before and after.
+
+    Raises TrimRangeError or TrimStepError for a part that the bank cannot balance. Below
+    the top code the search has read both the final code and the one above it, so the
+    checks need no extra reads.
+    """
     code = 0
     steps = []
     before = None
@@ -73,4 +131,7 @@ def trim(tester, bits=BITS):
         tester.set_trim(code)
         after = mismatch_db(tester.read())
         steps.append((code, after))
+
+    check_steps(steps, gain)
+    check_range(code, after, steps, gain, (1 << bits) - 1)
     return TrimResult(code=code, before_db=before, after_db=after, steps=steps)
