@@ -230,6 +230,37 @@ def device(path, kind="n"):
     return f"@m.xdut.{path}.m{model}"
 
 
+def core_instances(env):
+    """{path: nets} of the LNTA core's devices, as drawn or as in the schematic.
+
+    The extraction names its devices by number, splits a transistor into its fingers and
+    may swap drain and source, so the benches find them by their nets: a transistor's gate
+    and then its other two nets in order of name, a resistor's two ends in order of name.
+    """
+    found = {}
+    inside = False
+    for line in Path(env["netlist"]).read_text().lower().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "lnta_core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) > 5 and words[0].startswith("x"):
+            if "fet" in words[5]:
+                nets = (words[2], *sorted((words[1], words[3])))
+            else:
+                nets = tuple(sorted(words[1:3]))
+            found[f"xlnta.xcore.{words[0]}"] = nets
+    return found
+
+
+def core_devices(env, *nets):
+    paths = [path for path, terminals in core_instances(env).items() if terminals == nets]
+    if not paths:
+        raise BenchError(f"no device of the LNTA core on {', '.join(nets)}")
+    return paths
+
+
 def read_values(session, expressions):
     """Print expressions at the current plot and return their values in order."""
     values = []

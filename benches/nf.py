@@ -30,14 +30,30 @@ def totals(names):
             and not name.endswith(SUFFIXES)]
 
 
-def device_name(name):
+# the LNTA core's devices by their nets, which also names the extraction's fingers
+CORE_ROLES = {("cgg", "dcg", "rfin"): "xcg", ("csg", "ncas", "vss"): "xcs", ("casg", "dcs", "ncas"): "xcas",
+              ("dcg", "vdd"): "xrcg*", ("dcs", "vdd"): "xrcs*"}
+
+
+def device_name(name, core):
     """onoise_m.xdut.xlnta.xcore.xcs.msky130... -> xlnta.xcore.xcs; numbered units -> xrcg*"""
     parts = name[len("onoise_"):].split(".")
     if len(parts) > 2:
         parts = parts[1:-1]
     parts = [part for part in parts if part != "xdut"]
+    for end in range(len(parts), 2, -1):
+        if ".".join(parts[:end]) in core:
+            return core[".".join(parts[:end])]
     last = re.sub(r"\d+$", "*", parts[-1])
     return ".".join(parts[:-1] + [last])
+
+
+def core_names(env):
+    names = {}
+    for path, nets in fe.core_instances(env).items():
+        role = CORE_ROLES.get(nets)
+        names[path] = f"xlnta.xcore.{role}" if role else path
+    return names
 
 
 def spot_noise(session, output, source, frequency):
@@ -52,10 +68,10 @@ def spot_noise(session, output, source, frequency):
     return float(values["onoise_spectrum"][0]) ** 2, parts
 
 
-def grouped(parts):
+def grouped(parts, core):
     groups = {}
     for name, value in parts.items():
-        key = device_name(name)
+        key = device_name(name, core)
         groups[key] = groups.get(key, 0.0) + value
     return groups
 
@@ -221,6 +237,7 @@ def main():
         trim_code, gains, tia_parts, tails = baseband(env, workdir, sources, {"cg": cg, "cs": cs})
         densities, rf_parts = rf_noise(session, gains)
 
+    core = core_names(env)
     source = {side: rf_parts[(1, side)]["onoise_rsrc"] for side in (-1, 1)}
     source_both = source[-1] + source[1]
     weights = fold.weights(max(HARMONICS))
@@ -231,14 +248,14 @@ def main():
     fundamental = {}
     folded = {}
     for (n, side), contributions in rf_parts.items():
-        for key, value in grouped(contributions).items():
+        for key, value in grouped(contributions, core).items():
             if key == "rsrc":
                 continue
             folded[key] = folded.get(key, 0.0) + weights[n] * value / source_both
             if n == 1:
                 fundamental[key] = fundamental.get(key, 0.0) + value / source_both
     canceller = sum(value for key, value in fundamental.items() if key.startswith("xcanc") or key == "rrep")
-    tia_shares = {key: value / (fold.CONVERSION ** 2 * source_both) for key, value in grouped(tia_parts).items()}
+    tia_shares = {key: value / (fold.CONVERSION ** 2 * source_both) for key, value in grouped(tia_parts, core).items()}
 
     for tia, current in tails.items():
         print(f"{tia} tail current {abs(current) * 1e3:.3f} mA")

@@ -23,15 +23,15 @@ def main():
     # operating point with LO0 held high, for the headroom figures
     with Session(fe.receiver(env, "rx operating point", params, lo=False), workdir, name="op") as session:
         session.command("op")
-        fe.emit("cg_headroom_v", fe.headroom(session, "xlnta.xcore.xcg"))
-        fe.emit("cs_headroom_v", fe.headroom(session, "xlnta.xcore.xcs"))
+        fe.emit("cg_headroom_v", fe.headroom(session, fe.core_devices(env, "cgg", "dcg", "rfin")[0]))
+        fe.emit("cs_headroom_v", fe.headroom(session, fe.core_devices(env, "csg", "ncas", "vss")[0]))
         fe.emit("sink_headroom_v", fe.headroom(session, "xlnta.xsink"))
         gm, gds = fe.read_values(session, [f"{fe.device('xlnta.xsink')}[gm]", f"{fe.device('xlnta.xsink')}[gds]"])
         degeneration = 180.0
         fe.emit("sink_rout_kohm", ((1 + gm * degeneration) / gds + degeneration) / 1e3)
         fe.emit("cg_gate_v", fe.read_values(session, ["v(xdut.xlnta.cgg)"])[0])
         fe.emit("cg_gate_driver_headroom_v", fe.headroom(session, "xlnta.xpcg", "p"))
-        currents = fe.read_values(session, [f"{fe.device(f'{mixer}.xs{k}')}[id]"
+        currents = fe.read_values(session, [f"{fe.device(f'{mixer}.xmix.xs{k}')}[id]"
                                             for mixer in ("xmcg", "xmcs") for k in range(4)])
         fe.emit("tia_input_dc_ua", max(abs(value) for value in currents) * 1e6)
 
