@@ -1,16 +1,15 @@
-Peplex canceller, one unit cell per axis over a replica cycle
+Peplex canceller, one unit cell per axis over a replica cycle, on the LNTA's RFIN
 .include ../circuits/bias.spice
+.include ../circuits/lnta_core.spice
+.include ../circuits/lnta.spice
 .include ../circuits/canceller.spice
 
-* RFIN level follows the corner, keyed on the supply
-.param rfin_dc = {vdd < 1.75 ? 0.5 : (vdd > 1.85 ? 0.75 : 0.6)}
 .param sign = 0
 
 vsup vdd 0 {vdd}
 
-* bias block with a diode on each output that this deck leaves unused
+* bias block with a diode on each TIA output, which this deck leaves unused
 xbias vdd 0 ibn_l ibn ibp ibp_t0 ibp_t1 ibp_t2 ibp_t3 vcm bias
-xnl ibn_l ibn_l 0 0 sky130_fd_pr__nfet_01v8 w=4.3 l=0.35 ad=1.25 as=1.25 pd=9.2 ps=9.2
 xpl0 ibp_t0 ibp_t0 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.6 ps=28.6
 xpl1 ibp_t1 ibp_t1 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.6 ps=28.6
 xpl2 ibp_t2 ibp_t2 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.6 ps=28.6
@@ -37,10 +36,14 @@ xdut replica rfin cen cis ci4 ci3 ci2 ci1 ci0 cqs cq4 cq3 cq2 cq1 cq0 ibp ibn vd
 vrep src 0 dc 0 sin(0 0.2 600e6)
 rrep src replica 50
 
-* RFIN stand-in, the 50 ohm antenna in parallel with the CG input
-vrfin rfsrc 0 {rfin_dc}
-rrfin rfsrc rfin 25
-crfin rfin 0 1p
+* RFIN from the LNTA's own DC return and CG device, with the antenna through the board DC block
+* and the pad; each LNTA output into about one mixer switch
+xlnta rfin outcg outcs ibn_l vdd 0 lnta
+rant antb 0 50
+cboard antb rfin 1n
+cpad rfin 0 200f
+rcg outcg 0 50
+rcs outcs 0 50
 
 .control
 save v(rfin) v(xdut.xi0.xstack.t1) v(xdut.xi0.xstack.t2) v(xdut.xi0.s1) v(xdut.xi0.s2)
@@ -54,6 +57,7 @@ save v(rfin) v(xdut.xi0.xstack.t1) v(xdut.xi0.xstack.t2) v(xdut.xi0.s1) v(xdut.x
 let tail_margin = 10
 let pair_margin = 10
 let sink_margin = 10
+let rfin_least = 10
 foreach polarity 0 1
   alterparam sign = $polarity
   reset
@@ -73,9 +77,11 @@ foreach polarity 0 1
     let pair_margin = min(pair_margin, min(vecmin(pair_near), vecmin(pair_far)))
     let sink_margin = min(sink_margin, vecmin(sink))
   end
+  let rfin_least = min(rfin_least, vecmin(v(rfin)))
 end
 echo "tail_margin_v = $&tail_margin"
 echo "pair_margin_v = $&pair_margin"
 echo "sink_margin_v = $&sink_margin"
+echo "rfin_least_v = $&rfin_least"
 .endc
 .end

@@ -13,8 +13,9 @@ xrpref ptop pref vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 * 5 um per 50 uA, as in the cell switch
 xpsw ptop vss vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * The tails copy the reference about 210 times over, so its noise is filtered off the gate line
-* (61 kOhm and 10.8 pF, corner near 240 kHz).
-xrpf ibp vbp vss sky130_fd_pr__res_high_po w=0.35 l=60
+* (6.9 kOhm and 10.8 pF, corner near 2 MHz). A longer filter holds the line off its level for
+* microseconds after a cell turns on.
+xrpf ibp vbp vss sky130_fd_pr__res_high_po w=0.35 l=6
 xcpf vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
 * sink reference
@@ -31,9 +32,12 @@ xrxs sref ndrn vss sky130_fd_pr__res_high_po w=0.69 l=21
 * unit sink, gm/ID 7 -> 43 uA/um at L 0.15, V_DS 0.3, tt table, so 1.44 um for 60 uA
 * (it runs at 56 uA at tt)
 xnref ndrn sref nref vss sky130_fd_pr__nfet_01v8 w=1.44 l=0.15 ad=0.42 as=0.42 pd=3.46 ps=3.46
-* 5.0 kOhm, 0.3 V at 60 uA
-xrnref nref vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrnf sref vbn vss sky130_fd_pr__res_high_po w=0.35 l=60
+* always-on copy of the cells' source switch
+xnsw nref vdd nsw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 5.2 kOhm, 0.2 kOhm above the cells' sinks, which centres the DC left at RFIN over the corners
+xrnref nsw vss vss sky130_fd_pr__res_high_po w=1.41 l=21.5
+* The sinks follow the tails through this line, so it is filtered no longer than the tails' line.
+xrnf sref vbn vss sky130_fd_pr__res_high_po w=0.35 l=6
 xcnf vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
 * pair gate bias
@@ -164,14 +168,20 @@ xmf vss far s2 vdd sky130_fd_pr__pfet_01v8 w={wf*k} l=0.15 nf={2*k}
 + pd={(2*k+1)*(wf/2+0.29)} ps={(2*k+1)*(wf/2+0.29)}
 
 * balancing sink, the unit sink reference scaled by k: 1.44 um and 5.0 kOhm (0.3 V)
-xms out gk ns vss sky130_fd_pr__nfet_01v8 w={1.44*k} l=0.15 nf={k}
+* The sink is switched at its source, as the tails are at their top, and its gate stays on vbn.
+* Switching the gate drew the gate capacitors' charge from vbn, and at the test code the CG
+* current then fell by 0.8 mA and took 3 us to recover. A disabled sink keeps its channel on to
+* the floating source, which adds 1 to 2 fF a unit to RFIN.
+xms out vbn ns vss sky130_fd_pr__nfet_01v8 w={1.44*k} l=0.15 nf={k}
 + ad={0.29*1.44*k*(k+1)/(2*k)} as={0.29*1.44*k*(k+1)/(2*k)}
 + pd={(k+1)*(1.44+0.29)} ps={(k+1)*(1.44+0.29)}
-xrs ns vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5 m={k}
-* A disabled sink has its gate pulled to VSS. Switching its source instead leaves the device
-* conducting backwards from RFIN once the sink gate sits above RFIN by a threshold.
-xsgp gk enb vbn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsgn gk enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 50 fF a unit holds the sink gate against its C_gd from RFIN
-xcgk gk vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m={k}
+* 2 um a unit, 29 mV at tt
+xssw ns en nsw vss sky130_fd_pr__nfet_01v8 w={2*k} l=0.15 nf={k}
++ ad={0.29*2*k*(k+1)/(2*k)} as={0.29*2*k*(k+1)/(2*k)}
++ pd={(k+1)*(2+0.29)} ps={(k+1)*(2+0.29)}
+xrs nsw vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5 m={k}
+* The switch's inverter has a high threshold, so that the sinks turn on with the tails while
+* enb is still falling and turn off after them.
+xenp en enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xenn en enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends canceller_stack

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut: what failed, why, and the
-fix. Figures are from the schematic, at tt and 27 C unless a corner is named.
+Each entry is a failure met while building the design: what failed, why, and the fix.
+Figures are from the schematic, at tt and 27 C unless a corner is named.
 
 LNTA
 ----
@@ -77,6 +77,62 @@ Output common mode 84 mV off
    refitted from 80 to 100. At ff, 85 C the first-stage drop put the sink in triode and
    R_L went from 1.1 to 1.0 kOhm.
 
+Noise figure
+------------
+
+The nf figures below are from the schematic unless the extracted core is named, and come
+from ``signoff sim signoff/peplex.toml nf`` at the corner given. The nf row (7 dB at -40,
+27 and 85 C at each corner) is still missed after the three attempts recorded here.
+
+nf bench stand-ins
+   The first nf bench put receiving diodes on the CS TIAs' bias lines (halving every
+   current in them), took the TIA noise at code 8, held the mixers' baseband at 0.4 V and
+   left out the pad and the wire loads, and fed each TIA input through 4 (R_switch +
+   R_load) with R_CG taken as 300 ohm. We first drove the TIAs through the real LNTA-side
+   network with LO0 held on, as the stab deck does. That gave a TIA share of 57 at tt,
+   27 C, most of it from the CMFB diode and the bias mirrors: with one input on the
+   network and the other floating, common-mode noise turns differential, which the
+   switching mixer averages out at baseband because it alternates the two sides at f_LO.
+   The bench now measures, at each corner, the switch resistance and the LNTA-side
+   impedance at f_RF with AC currents into the mixers' RF nodes (51 and 125 ohm on the CG
+   side at tt, so 702 ohm a side instead of 1400), and feeds each TIA input through
+   4 (R_switch + |Z_LNTA|). The TIA deck has no diode on a TIA bias line, the trim code
+   is searched on the LNTA's own signal currents, the LNTA deck carries the pad and the
+   wire loads, and its baseband sits on the corner's common mode. With these changes and
+   the first cut's circuit, tt gave 6.92 dB at 27 C and 7.64 dB at 85 C, and ss gave
+   7.86 dB at 85 C with the CG switch (0.64 of the antenna's noise over the harmonics),
+   the CS device (0.74) and the CG TIA's input pair (0.46) on top.
+
+Attempt 1: TIA first stage at 2 mA
+   The input pair's channel noise dominated the TIA share, so the tail went from 1 to
+   2 mA with twice the pair width, half the load resistance and twice the Miller
+   capacitance, which keeps the crossing. The combiner arms went from 1 kOhm to 500 ohm.
+   At ss, 85 C the TIA share fell from 1.20 to 0.74 and NF from 7.86 to 7.43 dB. The
+   differential margin at ss rose to 75 degrees. Cost 7.2 mW.
+
+Attempt 2: CS device at 8 mA
+   The CS device was the largest single share (0.74), a quarter of it flicker noise at
+   525 MHz in the kit's model. It went from 600 um at 6 mA to 800 um at 8 mA, R_CS from
+   100 to 75 ohm, the gate coupling capacitor from 7.2 to 10.8 pF, and the CS TIA's R_F
+   from 0.8 to 0.64 kOhm so that the trim stays centred. At ss, 85 C the CS share fell to
+   0.55 and NF to 7.20 dB. Cost 3.6 mW.
+
+Attempt 3: CG switch at 25 ohm
+   The switch's share goes as R_switch over |Z_LNTA|^2 at the fundamental, and at the
+   odd harmonics the wider switch also passes more of the signal into the TIA, so the
+   CG switches went from 21 to 42 um. At ss, 85 C NF fell to 7.06 dB, the trim code from
+   14 to 9. C_eq was then refitted with cgnr at tt (1.9 pF gave 25.6 dB, 2.3 pF 29.5 dB,
+   2.7 pF 28.5 dB) and set to 2.3 pF. The best figures are 7.09 dB (tt), 7.17 dB (ss) and
+   7.29 dB (ff) at 85 C, and 7.28 dB at ff, 85 C with the core extracted. Every point at
+   -40 and 27 C meets 7 dB. At ff, 85 C the shares are: canceller 0.94, CS device 0.57,
+   CG switch 0.32, R_CG 0.22 and the DC return sink 0.21 at RF, and 0.68 in the TIAs.
+   The canceller's class-A current at the test code is the largest lever left.
+
+Trim codes over the corners
+   With the CS R_F at 0.69 kOhm the trim landed on code 15 at ss, 85 C and on 5 at ff,
+   and C_eq moves the codes too (5, 6 and 7 for 1.9, 2.3 and 2.7 pF at tt). At
+   0.64 kOhm the nominal codes run from 2 (ff) to 11 (ss, 85 C).
+
 Canceller
 ---------
 
@@ -101,8 +157,34 @@ DC residual at RFIN
 
 Disabled sinks on RFIN
    A floating sink source left its channel on (0.27 pF at code 0), and once its gate
-   rose a threshold above RFIN the sink fed current backwards (0.9 mS). The gate of a
-   disabled sink is now pulled to VSS.
+   rose a threshold above RFIN the sink fed current backwards (0.9 mS). The first fix
+   pulled the gate of a disabled sink to VSS, which the next entry undid.
+
+Canceller enable starved the CG device
+   With the LO static at the test code, CEN rising took the CG current from 1.94 to
+   1.12 mA, and it needed 3.2 us to come within 1% of its final value while the I output
+   moved by 0.71 V (enable bench, tt; 4.1 us at ss and 2.4 us at ff, and 1.9 to 4.3 us for
+   a toggle of the 16-unit bit). Each disabled sink held its gate and a 50 fF capacitor at
+   VSS. Enabling it took their charge from the 10.8 pF on vbn, which fell from 1.27 to
+   1.12 V and recovered through 61 kOhm, while the surplus tail current went into the CG
+   source. The tails' turn-on also lifted vbp by 31 mV. We now switch each sink at its
+   source, as the tails are switched at their top, and keep its gate on vbn; a
+   high-threshold inverter turns the sinks on with the tails. Both bias filters are
+   6.9 kOhm, so the sinks, which copy a near tail, follow the tails' line within about
+   0.1 us. The CG current now settles in 0.13 to 0.19 us after CEN and 0.18 to 0.23 us
+   after a bit toggle, with baseband steps of 0.07 to 0.10 V (enable bench, tt, ss, ff).
+   A disabled sink keeps its channel on to its floating source, which adds 38 to 85 fF to
+   RFIN at the test code, but its source has no DC path, so it feeds no current
+   backwards. A switch copy and 5.2 kOhm in the sink reference keep the DC left at RFIN
+   within 20 uA at full scale at every corner.
+
+One-cell deck on guessed RFIN
+   ``cell1.sp`` held RFIN at 0.5, 0.6 or 0.75 V through 25 ohm and 1 pF, chosen by the
+   supply. It now contains the LNTA with its bias, the antenna through the board DC block
+   and the pad, so RFIN sits where the DC return sink and the CG device put it: 0.614,
+   0.493 and 0.727 V at its lowest over the replica cycle at tt, ss and ff. The tail
+   margin does not depend on RFIN (0.080, 0.047 and 0.107 V). The pair margin is 0.297,
+   0.493 and 0.100 V, against 0.313, 0.489 and 0.080 V on the old levels (leak bench).
 
 Tail current low at ss
    The cell switch ran at a higher current density than the reference switch (13% low).
