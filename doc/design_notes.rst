@@ -126,12 +126,17 @@ Attempt 3: CG switch at 25 ohm
    7.29 dB (ff) at 85 C, and 7.28 dB at ff, 85 C with the core extracted. Every point at
    -40 and 27 C meets 7 dB. At ff, 85 C the shares are: canceller 0.94, CS device 0.57,
    CG switch 0.32, R_CG 0.22 and the DC return sink 0.21 at RF, and 0.68 in the TIAs.
-   The canceller's class-A current at the test code is the largest lever left.
+   The canceller's class-A current at the test code is the largest lever left. With the
+   canceller's enable repair, the drawn core and the trim centred (below), the figures at
+   85 C are 7.04 dB (tt), 7.14 dB (ss) and 7.23 dB (ff), with the core extracted.
 
 Trim codes over the corners
-   With the CS R_F at 0.69 kOhm the trim landed on code 15 at ss, 85 C and on 5 at ff,
-   and C_eq moves the codes too (5, 6 and 7 for 1.9, 2.3 and 2.7 pF at tt). At
-   0.64 kOhm the nominal codes run from 2 (ff) to 11 (ss, 85 C).
+   C_eq moves the codes (5, 6 and 7 for 1.9, 2.3 and 2.7 pF in cgnr at tt), and the nf
+   bench's AC search lands about two codes above the production trim in transient (6
+   against 4 at tt). With the CS R_F at 0.64 kOhm cgnr trimmed to codes 2 (ff), 4 (tt)
+   and 5 (ss), and to 1 to 5 in the tt mismatch samples, so R_F went to 0.69 kOhm, which
+   gives 4 (ff) and 6 (tt) in cgnr. The nf bench's search then runs from 5 (ff) to 14
+   (ss, 85 C).
 
 Canceller
 ---------

@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design by reading and hand calculation, and a second
-reading of the plan added two cases. Each finding below names the case that fails, how
+reading of the plan added two cases (S1, S2). The first cut was reviewed once it had
+landed (R14 to R21), and the blocks' shortest benches were then run at corners that
+cross the locked ones (C1 to C3). Each finding below names the case that fails, how
 serious it is, what was done, and the run that now shows it. Figures quoted here come
-from the schematic and name the bench and corner that made them.
+from the schematic unless the extracted core is named, and name the bench and corner
+that made them.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +78,7 @@ from the schematic and name the bench and corner that made them.
      - Searches and solves in one ngspice session, 40 ns windows (80 ns for the two IFs
        of the CG-noise run), trim reads 20 ns after their start, steps of at most 20 ps,
        and the RFIN junction as a linear capacitor, whose kit diode had doubled the
-       Newton work of every receiver transient.
+       Newton work of every receiver transient. See also R21.
      - The README records the CPU minutes of each bench in the last full run.
    * - R10
      - At ff, 85 C the DC return and R_CG drop more, driving the sink and the CG device
@@ -117,3 +120,86 @@ from the schematic and name the bench and corner that made them.
        by routing the replica to either gate of every pair of an axis, and the near drain
        goes straight to RFIN.
      - ``cell1`` inside ``leak``; RFIN capacitance in ``s11``.
+   * - R14
+     - The nf bench put receiving diodes on the CS TIAs' bias lines, which halved every
+       current in them, and took the TIA noise at code 8.
+     - serious
+     - No diode on a TIA bias line; the trim code is searched on the LNTA's own signal
+       currents and the TIA noise is taken there. The bench prints each TIA's tail current
+       (1.88 mA at tt, 27 C).
+     - ``nf`` prints ``tia_tail_min_ma``, ``trim_code`` and its five largest contributors
+       at RF and at baseband.
+   * - R15
+     - NF missed 7 dB at 27 and 85 C (8.13 dB at ss, 85 C).
+     - serious
+     - Three attempts (TIA first stage at 2 mA, CS device at 8 mA, CG switch at 25 ohm with
+       C_eq refitted) brought every point at -40 and 27 C under 7 dB and 85 C to 7.04 (tt),
+       7.14 (ss) and 7.23 dB (ff) with the core extracted. Unmet and listed in
+       signoff/pending with these figures.
+     - ``nf`` at every corner and temperature; the attempts are in the design notes.
+   * - R16
+     - C_eq multiplies the CG mixer switch's noise at the odd harmonics.
+     - serious
+     - The switch is in the budget, measured per contributor; at 25 ohm its share at ss,
+       85 C fell from 0.64 to 0.48, and C_eq was refitted to 2.3 pF with cgnr.
+     - ``nf`` lists ``xmcg.xmix.xs*`` at the fundamental and over the harmonics.
+   * - R17
+     - The nf stand-ins left out C_eq, the pad, the wire loads and the corner's common mode.
+     - serious
+     - The LNTA deck carries the pad and the wire loads and holds the baseband on the
+       corner's common mode. Each TIA input is fed through 4 (R_switch + |Z_LNTA|), both
+       measured at f_RF at the corner. Driving the TIAs through the network with LO0 held
+       on, as the stab deck does, was tried and turned common-mode noise differential (TIA
+       share 57 at tt); see the design notes.
+     - ``nf`` prints the switch and LNTA-side impedances it uses.
+   * - R18
+     - Enabling the canceller or toggling a high bit starved the CG device for
+       microseconds.
+     - serious
+     - Sinks switched at their source with their gates on vbn, and faster bias lines. The
+       CG current settles to 1% in 0.13 to 0.23 us at tt, ss and ff (enable bench).
+     - ``enable`` with the project's own rows ``canceller_enable_settling`` and
+       ``canceller_code_settling`` (1 us each), and ``baseband_step_v``.
+   * - R19
+     - The trim returned a code for a part that it cannot balance.
+     - serious
+     - The procedure raises an error naming the cause and the readings when the mismatch
+       left exceeds one step at either end of the bank, or when the mismatch does not
+       move with the code as the bank says (channels read the wrong way round, a missing
+       or doubled bit).
+     - tests/test_trim.py, each kind in both directions.
+   * - R20
+     - The one-cell deck took RFIN from levels keyed on VDD.
+     - minor
+     - The deck contains the LNTA and its bias, so RFIN comes from the DC return and the
+       CG device at each corner.
+     - ``cell1`` inside ``leak``: tail 0.047 V at ss, pair 0.100 V at ff.
+   * - R21
+     - The whole sign-off took 161 CPU minutes against 100.
+     - serious
+     - See R9. The trim reads start 20 ns after the operating point; the figures of the
+       last full run are recorded per bench in the README.
+     - The README's CPU minutes per bench.
+   * - C1
+     - Slow transistors with fast passives, cold (ss, 1.71 V, -40 C, low res and cap), and
+       slow and hot (ss, 1.71 V, 85 C, high res and cap).
+     - checked
+     - Held: stab margins 72 and 70 degrees (cold), start 0.68 us, S11 -9.6 dB (cold) and
+       -8.9 dB (hot), gain 23.4 dB (cold), CG current settled 0.16 us (cold) and 0.42 us
+       (hot) after a canceller step.
+     - Run once outside CI, with the locked corners unchanged.
+   * - C2
+     - Fast and hot at low supply (ff, 1.71 V, 85 C), with low and with high res and cap.
+     - checked
+     - Held, with thin margins at low res and cap: gain 22.5 dB, S11 -9.3 dB, the CG gate
+       driver 49 mV from triode, the DC return sink 60 mV from triode with 2.9 kOhm of
+       output resistance, NF 7.42 dB at 85 C with the trim at code 1 of 0 to 15. The CG
+       current settles 0.33 us after a canceller step. The nf row is unmet there as at the
+       locked corners.
+     - Run once outside CI.
+   * - C3
+     - Fast transistors with slow passives, cold, high supply (ff, 1.89 V, -40 C, high res
+       and cap).
+     - checked
+     - Held: gain 25.8 dB, S11 -9.8 dB, stab margins 78 degrees, start 0.89 us.
+     - Run once outside CI.
