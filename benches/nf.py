@@ -15,6 +15,7 @@ import sys
 import frontend as fe
 from peplex import fold
 from peplex.session import Session
+from peplex.shares import grouped, largest, mixer_source, rf_shares
 from peplex.trim import Tester, trim
 
 HARMONICS = (1, 3, 5, 7)
@@ -33,19 +34,6 @@ def totals(names):
 # the LNTA core's devices by their nets, which also names the extraction's fingers
 CORE_ROLES = {("cgg", "dcg", "rfin"): "xcg", ("csg", "ncas", "vss"): "xcs", ("casg", "dcs", "ncas"): "xcas",
               ("dcg", "vdd"): "xrcg*", ("dcs", "vdd"): "xrcs*"}
-
-
-def device_name(name, core):
-    """onoise_m.xdut.xlnta.xcore.xcs.msky130... -> xlnta.xcore.xcs; numbered units -> xrcg*"""
-    parts = name[len("onoise_"):].split(".")
-    if len(parts) > 2:
-        parts = parts[1:-1]
-    parts = [part for part in parts if part != "xdut"]
-    for end in range(len(parts), 2, -1):
-        if ".".join(parts[:end]) in core:
-            return core[".".join(parts[:end])]
-    last = re.sub(r"\d+$", "*", parts[-1])
-    return ".".join(parts[:-1] + [last])
 
 
 def core_names(env):
@@ -68,16 +56,8 @@ def spot_noise(session, output, source, frequency):
     return float(values["onoise_spectrum"][0]) ** 2, parts
 
 
-def grouped(parts, core):
-    groups = {}
-    for name, value in parts.items():
-        key = device_name(name, core)
-        groups[key] = groups.get(key, 0.0) + value
-    return groups
-
-
 def report(title, fundamental, folded):
-    order = sorted(folded, key=folded.get, reverse=True)[:LISTED]
+    order = largest(folded, LISTED)
     print(f"{title}: share of the antenna's noise at the fundamental, then over the harmonics")
     for key in order:
         print(f"  {key:40s} {fundamental.get(key, 0.0):7.3f} {folded[key]:7.3f}")
@@ -203,10 +183,9 @@ def mixer_sources(session):
         session.command(f"ac lin 1 {fe.F_RF:g} {fe.F_RF:g}")
         voltage, current = (complex(*value) for value in
                             fe.read_complex(session, [f"v(out{path})", f"i(vm{mixer}ip)"]))
-        switch = abs(voltage / current)
-        network = abs(voltage / (1 - current))
-        print(f"{path} mixer: switch {switch:.1f} ohm, LNTA side {network:.1f} ohm at f_RF")
-        sources[path] = 4 * (switch + network)
+        sources[path] = mixer_source(voltage, current)
+        print(f"{path} mixer: switch {abs(voltage / current):.1f} ohm, "
+              f"LNTA side {abs(voltage / (1 - current)):.1f} ohm at f_RF")
     fe.set_params(session, {"a_src": 1, "a_zcg": 0, "a_zcs": 0})
     return sources
 
@@ -245,15 +224,7 @@ def main():
     factor = fold.noise_factor(densities, source, baseband_total, env["temp"] + 273.15)
 
     # contributors, as shares of the antenna's own noise at this temperature
-    fundamental = {}
-    folded = {}
-    for (n, side), contributions in rf_parts.items():
-        for key, value in grouped(contributions, core).items():
-            if key == "rsrc":
-                continue
-            folded[key] = folded.get(key, 0.0) + weights[n] * value / source_both
-            if n == 1:
-                fundamental[key] = fundamental.get(key, 0.0) + value / source_both
+    fundamental, folded = rf_shares(rf_parts, source_both, weights, core)
     canceller = sum(value for key, value in fundamental.items() if key.startswith("xcanc") or key == "rrep")
     tia_shares = {key: value / (fold.CONVERSION ** 2 * source_both) for key, value in grouped(tia_parts, core).items()}
 
