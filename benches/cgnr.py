@@ -6,7 +6,6 @@ the ratio of their I-output amplitudes.  The trim and the measurement run with t
 canceller off (CEN low), as on the tester.
 """
 
-import sys
 
 import frontend as fe
 from peplex.session import Session
@@ -58,8 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except Exception as error:
-        print(f"cgnr failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    fe.run(main, "cgnr")

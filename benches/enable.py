@@ -1,6 +1,5 @@
 """Canceller enable and code steps at the test code: CG current settling and baseband steps."""
 
-import sys
 
 import numpy as np
 
@@ -79,8 +78,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except Exception as error:
-        print(f"enable failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    fe.run(main, "enable")

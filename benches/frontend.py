@@ -296,3 +296,12 @@ def cell_deck(env, deck):
     lines = (ROOT / "benches" / deck).read_text().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include")]
     return header(env, lines[0]) + "\n".join(body) + "\n"
+
+
+def run(main, name):
+    """Run a bench's main; any failure exits non-zero with the bench's name and the cause."""
+    try:
+        sys.exit(main())
+    except Exception as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -7,7 +7,6 @@ known codes take the signs that a small-signal solve at RFIN predicts, because t
 cells' gain differs between the signs of an axis.
 """
 
-import sys
 
 import numpy as np
 
@@ -85,8 +84,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except Exception as error:
-        print(f"leak failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    fe.run(main, "leak")

@@ -10,7 +10,6 @@ counted there.
 """
 
 import re
-import sys
 
 import frontend as fe
 from peplex import fold
@@ -244,8 +243,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except Exception as error:
-        print(f"nf failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    fe.run(main, "nf")

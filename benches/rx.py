@@ -1,6 +1,5 @@
 """Receive: -60 dBm at LO + 25 MHz to the differential I output, canceller at its test code."""
 
-import sys
 
 import frontend as fe
 from peplex.session import Session
@@ -45,8 +44,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except Exception as error:
-        print(f"rx failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    fe.run(main, "rx")
