@@ -177,8 +177,10 @@ that made them.
    * - R21
      - The whole sign-off took 161 CPU minutes against 100.
      - serious
-     - See R9. The trim reads start 20 ns after the operating point; the figures of the
-       last full run are recorded per bench in the README.
+     - See R9. The trim reads start 20 ns after the operating point, and the sign-off runs
+       four simulations at a time, because eight at once cost about a third more CPU time
+       a run on this machine. The CI run of d22fa4f took 89.1 CPU minutes, faults
+       included.
      - The README's CPU minutes per bench.
    * - C1
      - Slow transistors with fast passives, cold (ss, 1.71 V, -40 C, low res and cap), and

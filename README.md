@@ -7,7 +7,8 @@ of the transmitter injects a current at the LNTA input that nulls the transmitte
 before any gain. Each LNTA output feeds a 4-phase passive current-mode mixer and two TIAs,
 and a resistor network adds the CG and CS outputs with the polarity that cancels the CG
 device's noise. A production trim sets the CG-to-CS weight. All circuits are hand-written
-ngspice netlists sized from gm/ID tables of nfet_01v8 and pfet_01v8.
+ngspice netlists sized from gm/ID tables of nfet_01v8 and pfet_01v8, and a short gdstk
+script draws the LNTA core, whose extraction every bench simulates.
 
 ```
             pad 200 fF                     +-||- CG mixer -+-- TIA CG-I --+            combiner
@@ -22,43 +23,55 @@ bias: beta multiplier + start-up --> every block; TRIM[3:0] --> CG TIA R_F and C
 
 ## Results
 
-Figures from the CI run of commit 74b2c8d on 2026-12-20 (`bash .ci/run` on a clean clone,
-`signoff run signoff/peplex.toml`, verdict SIGNOFF OPEN). Every figure comes from the
-schematic with estimated wire loads. The noise figure is an estimate from .noise folded by
-the first cut of the model's 4-phase folding. Each column gives the worst value at that
-corner, over its temperatures where the row names them, and over the five mismatch
-samples for the mismatch row.
+Figures from the CI run of commit d22fa4f on 2026-12-20 (`bash .ci/run` on a clean clone
+with an empty HOME). `signoff run signoff/peplex.toml` ended SIGNOFF OPEN and
+`signoff run signoff/lnta_core.toml` ended SIGNOFF PASS. Every figure comes from
+transistors with the LNTA core extracted from its layout (capacitance only) and the other
+blocks on their schematics with estimated wire loads. The noise figure is an estimate
+from .noise folded over the 4-phase mixer's harmonics. Each column gives the worst value
+at that corner, over its temperatures where the row names them, and over the five
+mismatch samples for the mismatch row.
 
 | Row | Limit | tt | ss | ff | Worst at | Status |
 |---|---|---|---|---|---|---|
-| gain, conversion gain to the I output | at least 20 dB | 24.30 | 24.81 | 23.20 | ff | met |
-| s11, worst from 0.4 to 1.0 GHz | at most -7 dB | -10.86 | -10.66 | -10.36 | ff | met |
-| nf, DSB noise figure at -40, 27 and 85 C | at most 7 dB | 7.90 | 8.13 | 8.03 | ss, 85 C | unmet, pending |
-| cg_rejection, CG-noise rejection after trim | at least 15 dB | 32.0 | 24.6 | 42.1 | ss | met |
-| cg_rejection_mismatch, five samples | at least 15 dB | 26.6 | | | tt, sample 1 | met |
-| leak_rejection, canceller on against off | at least 20 dB | 35.6 | 33.3 | 34.5 | ss | met |
-| power, canceller on | at most 55 mW | 38.9 | | | tt | met |
-| duplex_typical, tone gain with the leakage cancelled | at least 20 dB | 24.32 | | | tt | met |
-| duplex, the same at every corner | at least 20 dB | 24.32 | 24.82 | 23.18 | ff | met |
-| tia_dm_stability, differential phase margin | at least 45 deg | 66.7 | 66.4 | 67.9 | ss, -40 C | met |
-| tia_cm_stability, common-mode phase margin | at least 45 deg | 72.5 | 73.4 | 72.0 | ff, -40 C | met |
-| bias_startup_time | at most 10 us | 0.74 | 1.10 | 0.44 | ss, -40 C | met |
+| gain, conversion gain to the I output | at least 20 dB | 24.62 | 25.10 | 23.51 | ff | met |
+| s11, worst from 0.4 to 1.0 GHz | at most -7 dB | -9.60 | -9.41 | -9.30 | ff | met |
+| nf, DSB noise figure at -40, 27 and 85 C | at most 7 dB | 7.04 | 7.14 | 7.23 | ff, 85 C | unmet, pending |
+| cg_rejection, CG-noise rejection after trim | at least 15 dB | 29.5 | 36.2 | 25.5 | ff | met |
+| cg_rejection_mismatch, five samples | at least 15 dB | 24.5 | | | tt, sample 1 | met |
+| leak_rejection, canceller on against off | at least 20 dB | 35.6 | 33.3 | 30.5 | ff | met |
+| power, canceller on | at most 55 mW | 49.6 | | | tt | met |
+| duplex_typical, tone gain with the leakage cancelled | at least 20 dB | 24.63 | | | tt | met |
+| duplex, the same at every corner | at least 20 dB | 24.63 | 25.08 | 23.50 | ff | met |
+| tia_dm_stability, differential phase margin | at least 45 deg | 75.2 | 75.1 | 76.0 | ss, 85 C | met |
+| tia_cm_stability, common-mode phase margin | at least 45 deg | 75.0 | 76.1 | 74.3 | ff, -40 C | met |
+| bias_startup_time | at most 10 us | 0.79 | 1.16 | 0.47 | ss, -40 C | met |
 | bias_startup_level | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | | met |
 | model_agreement (model against transistors) | at most 1 dB | | | | | no bench yet, pending |
 | iip3_effective, stretch (model) | at least +10 dBm | | | | | no bench yet |
 | canceller_nf_penalty, stretch (model) | at most 1 dB | | | | | no bench yet |
+| lnta_s11, S11 of the extracted LNTA (lnta_core configuration) | at most -7 dB | -9.60 | -9.41 | -9.30 | ff | met |
 
-The project adds four rows of its own, from the second reading of the plan:
+The noise figure meets 7 dB at -40 and 27 C at every corner and misses it at 85 C, after
+the three attempts recorded in `doc/design_notes.rst`. The project adds rows of its own:
 
 | Row | Limit | tt | ss | ff | Worst at | Status |
 |---|---|---|---|---|---|---|
-| tia_startup_cg, CG TIA output common mode settled | at most 10 us | 0.74 | 1.10 | 0.44 | ss, -40 C | met |
-| tia_startup_cs, CS TIA output common mode settled | at most 10 us | 0.74 | 1.10 | 0.44 | ss, -40 C | met |
-| canceller_tail_headroom, least V_DS - V_DSsat | at least 0 V | 0.081 | 0.047 | 0.105 | ss | met |
-| canceller_pair_headroom, least V_DS - V_DSsat | at least 0 V | 0.313 | 0.489 | 0.080 | ff | met |
+| tia_startup_cg, CG TIA output common mode settled | at most 10 us | 0.79 | 1.16 | 0.47 | ss, -40 C | met |
+| tia_startup_cs, CS TIA output common mode settled | at most 10 us | 0.79 | 1.16 | 0.47 | ss, -40 C | met |
+| canceller_tail_headroom, least V_DS - V_DSsat | at least 0 V | 0.080 | 0.047 | 0.107 | ss | met |
+| canceller_pair_headroom, least V_DS - V_DSsat | at least 0 V | 0.297 | 0.493 | 0.100 | ff | met |
+| canceller_enable_settling, CG current within 1% after CEN rises | at most 1 us | 0.131 | 0.195 | 0.135 | ss | met |
+| canceller_code_settling, CG current within 1% after a 16-unit bit toggles | at most 1 us | 0.178 | 0.229 | 0.182 | ss | met |
 
-The whole `signoff run signoff/peplex.toml` took 802 s of wall time and 90.1 CPU minutes
-on an 8-thread machine, and the whole of `.ci/run` 885 s and 91.5 CPU minutes.
+The drawn core is 64.7 by 50.2 um (3244 um2). Both planted faults were caught in that run:
+Miller capacitors a tenth as wide took the common-mode margin to 16.9 degrees, and the CG
+device drawn without its deep n-well shorted RFIN to the substrate, which LVS refused.
+
+The whole of `.ci/run` took 1416 s of wall time and 89.1 CPU minutes (5291.5 s user and
+53.1 s system) on an 8-thread machine, of which `signoff run signoff/peplex.toml` took
+1330 s and 87.2 CPU minutes and `signoff run signoff/lnta_core.toml` 14 s and 0.6 CPU
+minutes. The sign-off runs four simulations at a time (`-j 4`).
 
 ## Sign-off
 
@@ -70,50 +83,57 @@ with its reason, which CI prints.
 
 ## Getting started
 
-On a fresh machine of this kind (ngspice 45, signoff and the SKY130 kit under `$PDK_ROOT`),
-two commands do all the set-up and run the work:
+On a fresh machine of this kind (ngspice 45, Magic, netgen, signoff and the SKY130 kit
+under `$PDK_ROOT`), two commands do all the set-up and run the work:
 
 | Command | What it does |
 |---|---|
 | `make leak` | builds the gm/ID tables, then runs the whole receiver at tt: leakage cancelled, the -60 dBm tone received, power |
 | `make test` | builds a Python environment in `build/venv` and the gm/ID tables, then runs the tests |
 
-`bash .ci/run` is what CI runs: the packages, `make test`, `signoff run` on each
-configuration in `signoff/`, and the pending list. `make signoff` runs the sign-off alone.
-From PyPI the project takes pytest (`requirements.txt`); NumPy comes with the machine's
+`make layout` draws the LNTA core into `build/gds/lnta_core.gds` and its picture into
+`doc/lnta_core.png`. `bash .ci/run` is what CI runs: the packages, `make test`,
+`make layout`, `signoff run` on each configuration in `signoff/`, and the pending list.
+`make signoff` runs the sign-off of the receiver alone. From PyPI the project takes
+pytest, gdstk and matplotlib (`requirements.txt`); NumPy comes with the machine's
 Python 3.11.
 
 ## Blocks and benches
 
 | Block | File | Contents |
 |---|---|---|
-| lnta_core | `circuits/lnta_core.spice` | CG device, cascoded CS device, poly loads |
+| lnta_core | `circuits/lnta_core.spice`, drawn by `layout/lnta_core.py` | CG device in a deep n-well, cascoded CS device split about it, poly loads |
 | lnta | `circuits/lnta.spice` | core, RFIN DC return sink, CG gate and CS gate bias, C_eq, output DC blocks |
 | canceller | `circuits/canceller.spice` | 5 bits plus sign per axis, PMOS pairs with balancing sinks |
-| mixer | `circuits/mixer.spice` | four NMOS switches, LO drivers |
+| mixer | `circuits/mixer.spice` | four NMOS switches and LO drivers; 25 ohm switches on the CG side, 15 ohm on the CS side |
 | tia | `circuits/tia.spice` | two-stage Miller OTA with CMFB (`tia`), CS and trimmed CG versions |
-| combiner | `circuits/combiner.spice` | 1 kOhm poly arms, CS polarity swapped |
+| combiner | `circuits/combiner.spice` | 0.5 kOhm poly arms, CS polarity swapped |
 | bias | `circuits/bias.spice` | constant-gm beta multiplier, start-up, mirrors, baseband common mode |
 | peplex | `circuits/peplex.spice` | top level with the macro pins |
 
 | Bench | Kind | What it runs | Runs | CPU minutes |
 |---|---|---|---|---|
 | rx | command | code solve from AC at RFIN, operating point, one 80 ns receiver transient with the -60 dBm tone | 3 | 6.0 |
-| s11 | deck | AC from 0.4 to 1.0 GHz, pad, canceller at full scale, each mixer with one phase on | 3 | 0.4 |
-| nf | command | .noise of the LNTA and canceller at RF harmonics and of the TIAs, folded | 9 | 5.0 |
-| cgnr | command | production trim through the simulated tester, then one transient with the two current tones | 8 | 53.0 |
-| leak | command | leakage alone, both axes, solve, refinement, the duplex run, and the one-cell canceller deck | 3 | 18.3 |
-| stab | deck | loop gains of the CG TIA at TRIM 0 and 15 and of the CS TIA, differential and common mode | 6 | 1.8 |
-| start | deck | supply ramps of 1 us and 1 ms with the bias, one CG and one CS TIA | 6 | 5.5 |
+| s11 | deck | AC from 0.4 to 1.0 GHz, pad, canceller at full scale, each mixer with one phase on | 3 | 0.3 |
+| nf | command | .noise of the LNTA and canceller at RF harmonics and of the TIAs, folded; prints its five largest contributors | 9 | 5.7 |
+| cgnr | command | production trim through the simulated tester, then one transient with the two current tones | 8 | 47.2 |
+| leak | command | leakage alone, both axes, solve, refinement, the duplex run, and the one-cell canceller deck | 3 | 18.7 |
+| stab | deck | loop gains of the CG TIA at TRIM 0 and 15 and of the CS TIA, differential and common mode | 6 | 1.5 |
+| start | deck | supply ramps of 1 us and 1 ms with the bias, one CG and one CS TIA | 6 | 4.2 |
+| enable | command | CEN and then the 16-unit bits stepped at the test code with the LO static, 10 us | 3 | 1.6 |
+| stab, planted fault | deck | the stab rows again on a copy with `tests/faults/tia_miller_width.patch` | 6 | 1.7 |
+| lnta_s11 | deck | `benches/s11.sp` in the lnta_core configuration, after its DRC, LVS and extraction | 3 | 0.6 in all |
 
 The command benches print their own CPU minutes, simulators included. A deck's figure is
-the sum of its runs' wall times, each run being one ngspice thread, taken from the run
-folders of the same sign-off run. The 8 runs of cgnr are one a corner and five mismatch
-samples at tt. A run costs less CPU time when fewer runs share the machine: rx at tt took
-1.5 CPU minutes run alone here, against 2.1 within the sign-off.
+the span of its run folder's files, each run being one ngspice thread, in the same CI run.
+The 8 runs of cgnr are one a corner and five mismatch samples at tt. A run costs less CPU
+time when fewer runs share the machine: rx at tt took 2.2 CPU minutes run alone here,
+against 2.8 with six runs beside it.
 
 Python in `peplex/`: gm/ID tables (`gmid.py`, `make tables`), tone measurement (`tone.py`),
-the canceller code solve (`solve.py`), the production trim and its tester interface
+settling and step measurement (`settle.py`), noise contributors (`shares.py`), the
+canceller code solve (`solve.py`), the production trim and its tester interface
 (`trim.py`, with `spicetester.py` driving an ngspice session), and the first cut of the
-4-phase noise folding (`fold.py`). `doc/design_review.rst` holds the review of the plan and
+4-phase noise folding (`fold.py`). Planted faults, each a patch that the sign-off applies
+to a copy, are in `tests/faults/`. `doc/design_review.rst` holds the reviews and
 `doc/design_notes.rst` the failures met on the way.
