@@ -37,13 +37,13 @@ vrep src 0 dc 0 sin(0 0.2 600e6)
 rrep src replica 50
 
 * RFIN from the LNTA's own DC return and CG device, with the antenna through the board DC block
-* and the pad; each LNTA output into about one mixer switch
+* and the pad; each LNTA output into one mixer switch (25 ohm CG, 15 ohm CS)
 xlnta rfin outcg outcs ibn_l vdd 0 lnta
 rant antb 0 50
 cboard antb rfin 1n
 cpad rfin 0 200f
-rcg outcg 0 50
-rcs outcs 0 50
+rcg outcg 0 25
+rcs outcs 0 15
 
 .control
 save v(rfin) v(xdut.xi0.xstack.t1) v(xdut.xi0.xstack.t2) v(xdut.xi0.s1) v(xdut.xi0.s2)

@@ -6,7 +6,6 @@ the ratio of their I-output amplitudes.  The trim and the measurement run with t
 canceller off (CEN low), as on the tester.
 """
 
-
 import frontend as fe
 from peplex.session import Session
 from peplex.spicetester import SpiceTester

@@ -32,9 +32,7 @@ def stepped(pin, level, flips):
 def main():
     env = fe.environment()
     workdir = fe.Path(env["dir"])
-    code, _, _ = fe.ac_code(env, workdir)
-    fe.emit("code_i", code[0])
-    fe.emit("code_q", code[1])
+    code = fe.test_code(env, workdir)
 
     # CEN rises, then the 16-unit bit of each axis toggles and returns
     events = [START + k * WINDOW for k in range(5)]

@@ -30,8 +30,6 @@ SETTLE = 40e-9
 STEP = 20e-12
 RS = 50.0
 PAD = 200e-15
-# the macro's estimated wire loads at the LNTA, as in circuits/peplex.spice
-WIRE_LOADS = {"rfin": "50f", "outcg": "30f", "outcs": "30f"}
 
 
 def open_circuit(dbm):
@@ -164,6 +162,18 @@ def receiver(env, title, params, lo=True, extra=""):
     return "\n".join(lines) + "\n"
 
 
+def wire_loads(nodes):
+    """The estimated wire loads of circuits/peplex.spice on these nodes, as bench lines."""
+    lines = []
+    for line in (ROOT / "circuits" / "peplex.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("cw") and words[1] in nodes:
+            lines.append(f"{words[0]} {words[1]} 0 {words[3]}")
+    if {line.split()[1] for line in lines} != set(nodes):
+        raise BenchError(f"circuits/peplex.spice has no wire load on some of {', '.join(nodes)}")
+    return lines
+
+
 def set_params(session, params):
     session.command("\n".join(f"alterparam {k}={v}" for k, v in params.items()) + "\nreset")
 
@@ -223,6 +233,14 @@ def ac_code(env, workdir, title="code solve from AC at RFIN"):
         code = solve.solve([base], *units)
         residual = rfin(*code)
     return code, abs(base), abs(residual)
+
+
+def test_code(env, workdir):
+    """The leakage-test code at this corner, printed as code_i and code_q."""
+    code, _, _ = ac_code(env, workdir)
+    emit("code_i", code[0])
+    emit("code_q", code[1])
+    return code
 
 
 def device(path, kind="n"):

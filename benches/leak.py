@@ -7,7 +7,6 @@ known codes take the signs that a small-signal solve at RFIN predicts, because t
 cells' gain differs between the signs of an axis.
 """
 
-
 import numpy as np
 
 import frontend as fe

@@ -4,9 +4,8 @@ TIAs with the combiner, folded over the 4-phase mixer's harmonics.
 ngspice has no periodic noise analysis, so this is an estimate.  The LNTA runs with
 each mixer holding LO0 on and its baseband pins on measuring sources at the corner's
 common mode; the CG and CS currents are combined with the TIAs' transimpedances at the
-trim code.  The TIAs run in the whole macro with LO0 held on, so that they see the
-LNTA-side network through one switch, and only their own noise and the combiner's is
-counted there.
+trim code.  Each TIA input sees 4 (R_switch + |Z_LNTA|), both measured at f_RF, as a
+noiseless resistor, and only the TIAs', combiner's and bias block's noise is counted there.
 """
 
 import re
@@ -89,8 +88,7 @@ def lnta_deck(env, code):
               "ebb bb 0 vcm 0 1",
               "izcg 0 outcg dc 0 ac {a_zcg}",
               "izcs 0 outcs dc 0 ac {a_zcs}"]
-    # the macro's wire loads on these nodes
-    lines += [f"cw{node} {node} 0 {value}" for node, value in fe.WIRE_LOADS.items()]
+    lines += fe.wire_loads(["rfin", "outcg", "outcs"])
     for mixer in ("mg", "ms"):
         for pin in ("ip", "in", "qp", "qn"):
             lines.append(f"vm{mixer}{pin} {mixer}{pin} bb 0")
@@ -207,7 +205,7 @@ def rf_noise(session, gains):
 def main():
     env = fe.environment()
     workdir = fe.Path(env["dir"])
-    code, _, _ = fe.ac_code(env, workdir)
+    code = fe.test_code(env, workdir)
     with Session(lnta_deck(env, code), workdir, name="nf_lnta") as session:
         session.command(f"ac lin 1 {fe.F_RF:g} {fe.F_RF:g}")
         cg, cs = (abs(complex(*values)) for values in fe.read_complex(session, ["i(vmmgip)", "i(vmmsip)"]))

@@ -1,6 +1,5 @@
 """Receive: -60 dBm at LO + 25 MHz to the differential I output, canceller at its test code."""
 
-
 import frontend as fe
 from peplex.session import Session
 from peplex.tone import db
@@ -11,9 +10,7 @@ TRIM = 8
 def main():
     env = fe.environment()
     workdir = fe.Path(env["dir"])
-    code, _, _ = fe.ac_code(env, workdir)
-    fe.emit("code_i", code[0])
-    fe.emit("code_q", code[1])
+    code = fe.test_code(env, workdir)
 
     params = {"a_rf": fe.TONE, "a_rep": 0.0}
     params.update(fe.code_params(*code))

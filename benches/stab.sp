@@ -4,6 +4,8 @@ Peplex TIA loop gains: CG at TRIM 0 and 15 and CS, differential and common mode
 .include ../circuits/mixer.spice
 .include ../circuits/combiner.spice
 .include ../circuits/bias.spice
+.include ../circuits/lnta_core.spice
+.include ../circuits/lnta.spice
 
 * supply, bias, LO phase 0 held on
 vsupply vdd 0 {vdd}
@@ -14,25 +16,14 @@ vlo2 lo2 0 0
 vlo3 lo3 0 0
 vtrim trim 0 0
 
-* LNTA outputs as the mixers see them, drawn from the lnta values; the drain capacitors
-* are estimates
-* CG: R_CG 300 ohm to VDD, the CG drain, C_eq and the 27 pF DC block
-xrcg1 vdd dcg 0 sky130_fd_pr__res_high_po w=5.73 l=19.9
-xrcg2 vdd dcg 0 sky130_fd_pr__res_high_po w=5.73 l=19.9
-xrcg3 vdd dcg 0 sky130_fd_pr__res_high_po w=5.73 l=19.9
-xrcg4 vdd dcg 0 sky130_fd_pr__res_high_po w=5.73 l=19.9
-xceq dcg 0 sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 m=2
-cdraincg dcg 0 0.1p
-xdbg dcg rfcg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15
-* CS: R_CS 100 ohm to VDD, the cascode drain and the 80 pF DC block
-xrcs1 vdd dcs 0 sky130_fd_pr__res_high_po w=5.73 l=9.31
-xrcs2 vdd dcs 0 sky130_fd_pr__res_high_po w=5.73 l=9.31
-xrcs3 vdd dcs 0 sky130_fd_pr__res_high_po w=5.73 l=9.31
-xrcs4 vdd dcs 0 sky130_fd_pr__res_high_po w=5.73 l=9.31
-xrcs5 vdd dcs 0 sky130_fd_pr__res_high_po w=5.73 l=9.31
-xrcs6 vdd dcs 0 sky130_fd_pr__res_high_po w=5.73 l=9.31
-cdraincs dcs 0 0.2p
-xdbs dcs rfcs sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44
+* the LNTA itself, antenna through the board DC block and the pad, and the wire loads of its
+* outputs
+xlnta rfin rfcg rfcs ibnl vdd 0 lnta
+rant antb 0 50
+cboard antb rfin 1n
+cpad rfin 0 200f
+cwcg rfcg 0 30f
+cwcs rfcs 0 30f
 
 xmixcg rfcg lo0 lo1 lo2 lo3 inp_cgi inn_cgi inp_cgq inn_cgq vdd 0 mixer_cg
 xmixcs rfcs lo0 lo1 lo2 lo3 inp_csi inn_csi inp_csq inn_csq vdd 0 mixer_cs

@@ -238,7 +238,9 @@ Kit diode at RFIN
    on either rule, at 2.8 iterations a point. The two entries above show the same
    symptom, an RF tone at RFIN far below its size. With the capacitor, the ff rx
    transient on KLU gives 23.20 dB, as on the default solver. The trapezoidal case of
-   sample 5 was not run again, and Gear stays.
+   sample 5 was not run again, and Gear stays. The capacitor was 81 fF for a
+   240 um2 well; the drawn well is 121 um2, whose junction gives 44 fF, and the extraction
+   already holds about 14.5 fF of it, so 30 fF are added.
 
 Sign-off CPU time
    The review of the first cut counted 161 CPU minutes for the whole sign-off against
@@ -249,7 +251,30 @@ Sign-off CPU time
    the mismatch is within 0.005 dB of its later value, and the time step is 20 ps. The
    CG-noise run keeps its 40 ns of settling, because in one mismatch sample the rejection
    still moved by 2 dB between 30 and 40 ns. The sign-off run of commit 74b2c8d took 90.1
-   CPU minutes, 53 of them in cgnr.
+   CPU minutes, 53 of them in cgnr. A 40 ps limit on the trim reads' step saved nothing
+   (54 s for a 60 ns read either way), because the LO edges set the step, so it was not
+   kept. With four runs at a time instead of eight, the CI run of d22fa4f took 89.1 CPU
+   minutes; rx at tt took 2.2 CPU minutes alone against 2.8 with six runs beside it.
+
+Benches on the extracted core
+   Once the core ran as extracted, rx stopped with "no such device" on
+   ``xlnta.xcore.xcg``, because the extraction numbers its devices, splits each into its
+   fingers and sometimes swaps drain and source; the nf contributors lumped every finger
+   together as ``x*``. The benches now find the core's devices by their nets, and nf names
+   the extracted fingers and resistor units after their schematic devices.
+
+C_eq from AC
+   A sweep of C_eq in the nf bench's LNTA deck by AC (rejection of a current across the
+   CG device against one into RFIN) gave 15.7 to 18.0 dB, rising with C_eq from 1.4 to
+   2.6 pF without a peak, while cgnr in transient gives 25 to 30 dB with a peak near
+   2.3 pF. The static deck leaves out the TIAs' phase and the mixer's switching, so C_eq
+   is fitted with cgnr only.
+
+Stab deck on a copy of the LNTA's loads
+   The stab deck drew R_CG, C_eq, R_CS and the DC blocks as copies of the lnta values, and
+   after the CS device went to 8 mA and C_eq to 2.3 pF its copies still held six R_CS
+   units and 1.9 pF. It now instantiates the LNTA itself with the antenna and the pad, so
+   the TIAs see the circuit as drawn (stab at tt: 75.2 and 75.0 degrees, as before).
 
 Mixer RF nodes at the operating point
    With every LO phase low at t = 0 the mixers' RF nodes float at the operating point
