@@ -179,7 +179,7 @@ that made them.
      - serious
      - See R9. The trim reads start 20 ns after the operating point, and the sign-off runs
        four simulations at a time, because eight at once cost about a third more CPU time
-       a run on this machine. The CI run of d22fa4f took 89.1 CPU minutes, faults
+       a run on this machine. The CI run of f740abc took 92.3 CPU minutes, faults
        included.
      - The README's CPU minutes per bench.
    * - C1
@@ -189,7 +189,9 @@ that made them.
      - Held: stab margins 72 and 70 degrees (cold), start 0.68 us, S11 -9.6 dB (cold) and
        -8.9 dB (hot), gain 23.4 dB (cold), CG current settled 0.16 us (cold) and 0.42 us
        (hot) after a canceller step.
-     - Run once outside CI, with the locked corners unchanged.
+     - ``signoff sim`` of start, stab, s11, rx and enable, run once outside CI on the
+       circuits of a6d1981 with the core extracted (before the CS TIA's R_F went to
+       0.69 kOhm), with the locked corners unchanged.
    * - C2
      - Fast and hot at low supply (ff, 1.71 V, 85 C), with low and with high res and cap.
      - checked
@@ -198,10 +200,10 @@ that made them.
        output resistance, NF 7.42 dB at 85 C with the trim at code 1 of 0 to 15. The CG
        current settles 0.33 us after a canceller step. The nf row is unmet there as at the
        locked corners.
-     - Run once outside CI.
+     - As C1; nf at ff, 85 C, 1.71 V, low res and cap only.
    * - C3
      - Fast transistors with slow passives, cold, high supply (ff, 1.89 V, -40 C, high res
        and cap).
      - checked
      - Held: gain 25.8 dB, S11 -9.8 dB, stab margins 78 degrees, start 0.89 us.
-     - Run once outside CI.
+     - As C1.

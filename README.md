@@ -23,7 +23,7 @@ bias: beta multiplier + start-up --> every block; TRIM[3:0] --> CG TIA R_F and C
 
 ## Results
 
-Figures from the CI run of commit d22fa4f on 2026-12-20 (`bash .ci/run` on a clean clone
+Figures from the CI run of commit f740abc on 2026-12-20 (`bash .ci/run` on a clean clone
 with an empty HOME). `signoff run signoff/peplex.toml` ended SIGNOFF OPEN and
 `signoff run signoff/lnta_core.toml` ended SIGNOFF PASS. Every figure comes from
 transistors with the LNTA core extracted from its layout (capacitance only) and the other
@@ -44,7 +44,7 @@ mismatch samples for the mismatch row.
 | duplex_typical, tone gain with the leakage cancelled | at least 20 dB | 24.63 | | | tt | met |
 | duplex, the same at every corner | at least 20 dB | 24.63 | 25.08 | 23.50 | ff | met |
 | tia_dm_stability, differential phase margin | at least 45 deg | 75.2 | 75.1 | 76.0 | ss, 85 C | met |
-| tia_cm_stability, common-mode phase margin | at least 45 deg | 75.0 | 76.1 | 74.3 | ff, -40 C | met |
+| tia_cm_stability, common-mode phase margin | at least 45 deg | 75.0 | 76.1 | 74.4 | ff, -40 C | met |
 | bias_startup_time | at most 10 us | 0.79 | 1.16 | 0.47 | ss, -40 C | met |
 | bias_startup_level | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | | met |
 | model_agreement (model against transistors) | at most 1 dB | | | | | no bench yet, pending |
@@ -65,12 +65,12 @@ the three attempts recorded in `doc/design_notes.rst`. The project adds rows of 
 | canceller_code_settling, CG current within 1% after a 16-unit bit toggles | at most 1 us | 0.178 | 0.229 | 0.182 | ss | met |
 
 The drawn core is 64.7 by 50.2 um (3244 um2). Both planted faults were caught in that run:
-Miller capacitors a tenth as wide took the common-mode margin to 16.9 degrees, and the CG
+Miller capacitors a tenth as wide took the common-mode margin to 17.0 degrees, and the CG
 device drawn without its deep n-well shorted RFIN to the substrate, which LVS refused.
 
-The whole of `.ci/run` took 1416 s of wall time and 89.1 CPU minutes (5291.5 s user and
-53.1 s system) on an 8-thread machine, of which `signoff run signoff/peplex.toml` took
-1330 s and 87.2 CPU minutes and `signoff run signoff/lnta_core.toml` 14 s and 0.6 CPU
+The whole of `.ci/run` took 1481 s of wall time and 92.3 CPU minutes (5479.9 s user and
+60.4 s system) on an 8-thread machine, of which `signoff run signoff/peplex.toml` took
+1370 s and 89.9 CPU minutes and `signoff run signoff/lnta_core.toml` 22 s and 0.9 CPU
 minutes. The sign-off runs four simulations at a time (`-j 4`).
 
 ## Sign-off
@@ -113,16 +113,16 @@ Python 3.11.
 
 | Bench | Kind | What it runs | Runs | CPU minutes |
 |---|---|---|---|---|
-| rx | command | code solve from AC at RFIN, operating point, one 80 ns receiver transient with the -60 dBm tone | 3 | 6.0 |
-| s11 | deck | AC from 0.4 to 1.0 GHz, pad, canceller at full scale, each mixer with one phase on | 3 | 0.3 |
-| nf | command | .noise of the LNTA and canceller at RF harmonics and of the TIAs, folded; prints its five largest contributors | 9 | 5.7 |
-| cgnr | command | production trim through the simulated tester, then one transient with the two current tones | 8 | 47.2 |
-| leak | command | leakage alone, both axes, solve, refinement, the duplex run, and the one-cell canceller deck | 3 | 18.7 |
-| stab | deck | loop gains of the CG TIA at TRIM 0 and 15 and of the CS TIA, differential and common mode | 6 | 1.5 |
-| start | deck | supply ramps of 1 us and 1 ms with the bias, one CG and one CS TIA | 6 | 4.2 |
-| enable | command | CEN and then the 16-unit bits stepped at the test code with the LO static, 10 us | 3 | 1.6 |
-| stab, planted fault | deck | the stab rows again on a copy with `tests/faults/tia_miller_width.patch` | 6 | 1.7 |
-| lnta_s11 | deck | `benches/s11.sp` in the lnta_core configuration, after its DRC, LVS and extraction | 3 | 0.6 in all |
+| rx | command | code solve from AC at RFIN, operating point, one 80 ns receiver transient with the -60 dBm tone | 3 | 5.9 |
+| s11 | deck | AC from 0.4 to 1.0 GHz, pad, canceller at full scale, each mixer with one phase on | 3 | 0.4 |
+| nf | command | .noise of the LNTA and canceller at RF harmonics and of the TIAs, folded; prints its five largest contributors | 9 | 6.0 |
+| cgnr | command | production trim through the simulated tester, then one transient with the two current tones | 8 | 47.5 |
+| leak | command | leakage alone, both axes, solve, refinement, the duplex run, and the one-cell canceller deck | 3 | 20.2 |
+| stab | deck | loop gains of the CG TIA at TRIM 0 and 15 and of the CS TIA, differential and common mode | 6 | 2.4 |
+| start | deck | supply ramps of 1 us and 1 ms with the bias, one CG and one CS TIA | 6 | 4.3 |
+| enable | command | CEN and then the 16-unit bits stepped at the test code with the LO static, 10 us | 3 | 1.1 |
+| stab, planted fault | deck | the stab rows again on a copy with `tests/faults/tia_miller_width.patch` | 6 | 1.8 |
+| lnta_s11 | deck | `benches/s11.sp` in the lnta_core configuration, after its DRC, LVS and extraction | 3 | 0.9 in all |
 
 The command benches print their own CPU minutes, simulators included. A deck's figure is
 the span of its run folder's files, each run being one ngspice thread, in the same CI run.
