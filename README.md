@@ -118,7 +118,7 @@ Python 3.11.
 | nf | command | .noise of the LNTA and canceller at RF harmonics and of the TIAs, folded; prints its five largest contributors | 9 | 6.0 |
 | cgnr | command | production trim through the simulated tester, then one transient with the two current tones | 8 | 47.5 |
 | leak | command | leakage alone, both axes, solve, refinement, the duplex run, and the one-cell canceller deck | 3 | 20.2 |
-| stab | deck | loop gains of the CG TIA at TRIM 0 and 15 and of the CS TIA, differential and common mode | 6 | 2.4 |
+| stab | deck | loop gains of the CG TIA at TRIM 0 and 15 and of the CS TIA behind the LNTA and the mixers, differential and common mode | 6 | 2.4 |
 | start | deck | supply ramps of 1 us and 1 ms with the bias, one CG and one CS TIA | 6 | 4.3 |
 | enable | command | CEN and then the 16-unit bits stepped at the test code with the LO static, 10 us | 3 | 1.1 |
 | stab, planted fault | deck | the stab rows again on a copy with `tests/faults/tia_miller_width.patch` | 6 | 1.8 |
