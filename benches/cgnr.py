@@ -16,9 +16,6 @@ TEST_TONE = fe.open_circuit(-40)
 CURRENT = 10e-6
 IF_CG = 25e6
 IF_INPUT = 37.5e6
-# The search needs only the sign of each mismatch; 20 ns after the start the reading is
-# within 0.005 dB of its value 20 ns later.
-TRIM_SETTLE = 20e-9
 
 
 def rejection(session, code):
@@ -41,16 +38,13 @@ def main():
     params = {"a_rf": TEST_TONE, "p_cen": 0}
     deck = fe.receiver(env, "cgnr trim and rejection", params, extra=extra)
     with Session(deck, workdir, name="cgnr") as session:
-        tester = SpiceTester(session, [f"p_{pin}" for pin in fe.TRIM_PINS], fe.F_IF, TRIM_SETTLE, fe.SHORT_WINDOW,
+        tester = SpiceTester(session, [f"p_{pin}" for pin in fe.TRIM_PINS], fe.F_IF, fe.SIGNAL_SETTLE, fe.SHORT_WINDOW,
                              ("tcgp", "tcgn"), ("tcsp", "tcsn"), fe.STEP)
         result = trim(tester)
         fe.emit("trim_code", result.code)
         fe.emit("mismatch_before_db", result.before_db)
         fe.emit("mismatch_after_db", result.after_db)
         fe.emit("rejection_db", rejection(session, result.code))
-        if env["corner"] == "ss" and not env["seed"]:
-            fe.emit("rejection_trim0_db", rejection(session, 0))
-            fe.emit("rejection_trim15_db", rejection(session, 15))
     fe.emit_cpu()
     return 0
 

@@ -26,6 +26,10 @@ F_LEAK_IF = F_LEAK - F_LO
 WINDOW = 80e-9
 SHORT_WINDOW = 40e-9
 SETTLE = 40e-9
+# for a small tone: 20 ns after the operating point the TIA outputs are within 0.005 dB
+# of their value 20 ns later (cgnr's trim reads at tt). The CG-noise run keeps SETTLE,
+# because in one mismatch sample its rejection still moved by 2 dB between 30 and 40 ns.
+SIGNAL_SETTLE = 20e-9
 # largest time step: 5, 10, 20 and 40 ps gave trim readings within 0.3% of each other
 STEP = 20e-12
 RS = 50.0

@@ -11,7 +11,7 @@ noiseless resistor, and only the TIAs', combiner's and bias block's noise is cou
 import re
 
 import frontend as fe
-from peplex import fold
+from peplex import model
 from peplex.session import Session
 from peplex.shares import grouped, largest, mixer_source, rf_shares
 from peplex.trim import Tester, trim
@@ -72,14 +72,17 @@ def lnta_deck(env, code):
     for k in range(4):
         lines.append(f"xload{k} ibp_t{k} ibp_t{k} vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 "
                      "ad=4.06 as=4.06 pd=28.6 ps=28.6")
-    lines += [".param a_src=1 a_zcg=0 a_zcs=0",
-              "vrf rfs 0 dc 0 ac {a_src}",
+    # tones for the model's power sweeps, off for the noise
+    lines += [".param a_src=1 a_zcg=0 a_zcs=0 a_tone=0 a_rep=0 a_rep_ac=0 f_tone=600e6",
+              "vrf rfs 0 dc 0 ac {a_src} sin(0 {a_tone} {f_tone} 0 0 0)",
               "rsrc rfs rfb 50",
               "cboard rfb rfin 1n",
               f"cpad rfin 0 {fe.PAD:g}",
-              "rrep replica 0 50",
+              "vrep reps 0 dc 0 ac {a_rep_ac} sin(0 {a_rep} {f_tone} 0 0 0)",
+              "rrep reps replica 50",
               "xlnta rfin outcg outcs ibn_l vdd 0 lnta",
-              "xcanc replica rfin cen " + " ".join(fe.CODE_PINS) + " ibp_c ibn_c vdd 0 canceller",
+              "xcanc replica rfc cen " + " ".join(fe.CODE_PINS) + " ibp_c ibn_c vdd 0 canceller",
+              "vmc rfc rfin 0",
               "vcen cen 0 {vdd*p_cen}"]
     lines += [f"v{pin} {pin} 0 {{vdd*p_{pin}}}" for pin in fe.CODE_PINS]
     lines += ["vlo0 lo0 0 {vdd}", "vlo1 lo1 0 0", "vlo2 lo2 0 0", "vlo3 lo3 0 0",
@@ -156,12 +159,16 @@ def baseband(env, workdir, sources, currents):
         result = trim(AcTester(session))
         fe.set_params(session, fe.trim_params(result.code))
 
-        # transimpedances to the I output, per unit of differential current
-        gains = {}
+        # transimpedances to the I output and input impedances, per unit of differential
+        # current; the source resistors are taken off the input's
+        gains, inputs = {}, {}
         for path in ("cg", "cs"):
             fe.set_params(session, {"a_cg": int(path == "cg"), "a_cs": int(path == "cs")})
             session.command(f"ac lin 1 {fe.F_IF:g} {fe.F_IF:g}")
-            gains[path] = abs(complex(*fe.read_complex(session, ["v(outip)-v(outin)"])[0]))
+            out, held = (complex(*value) for value in
+                         fe.read_complex(session, ["v(outip)-v(outin)", f"v({path}p)-v({path}n)"]))
+            gains[path] = abs(out)
+            inputs[path] = 1 / (1 / held - 1 / (2 * sources[path]))
 
         session.command("op")
         tails = fe.read_values(session, [f"@m.{tia}.xota.xcore.xmpt.msky130_fd_pr__pfet_01v8[id]" for tia in TIAS])
@@ -169,7 +176,7 @@ def baseband(env, workdir, sources, currents):
     own = {name: value for name, value in parts.items() if any(block in name for block in BASEBAND_BLOCKS)}
     if not any(".xtcgi." in name for name in own):
         raise fe.BenchError("no noise listed for the CG TIA")
-    return result.code, gains, own, dict(zip(TIAS, tails))
+    return result.code, gains, own, dict(zip(TIAS, tails)), inputs
 
 
 def mixer_sources(session):
@@ -210,31 +217,31 @@ def main():
         session.command(f"ac lin 1 {fe.F_RF:g} {fe.F_RF:g}")
         cg, cs = (abs(complex(*values)) for values in fe.read_complex(session, ["i(vmmgip)", "i(vmmsip)"]))
         sources = mixer_sources(session)
-        trim_code, gains, tia_parts, tails = baseband(env, workdir, sources, {"cg": cg, "cs": cs})
+        trim_code, gains, tia_parts, tails, _ = baseband(env, workdir, sources, {"cg": cg, "cs": cs})
         densities, rf_parts = rf_noise(session, gains)
 
     core = core_names(env)
     source = {side: rf_parts[(1, side)]["onoise_rsrc"] for side in (-1, 1)}
     source_both = source[-1] + source[1]
-    weights = fold.weights(max(HARMONICS))
+    weights = model.weights(max(HARMONICS))
     baseband_total = sum(tia_parts.values())
-    factor = fold.noise_factor(densities, source, baseband_total, env["temp"] + 273.15)
+    factor = model.noise_factor(densities, source, baseband_total, env["temp"] + 273.15)
 
     # contributors, as shares of the antenna's own noise at this temperature
     fundamental, folded = rf_shares(rf_parts, source_both, weights, core)
     canceller = sum(value for key, value in fundamental.items() if key.startswith("xcanc") or key == "rrep")
-    tia_shares = {key: value / (fold.CONVERSION ** 2 * source_both) for key, value in grouped(tia_parts, core).items()}
+    tia_shares = {key: value / (model.CONVERSION ** 2 * source_both) for key, value in grouped(tia_parts, core).items()}
 
     for tia, current in tails.items():
         print(f"{tia} tail current {abs(current) * 1e3:.3f} mA")
     report("RF contributors", fundamental, folded)
     report("baseband contributors", tia_shares, tia_shares)
 
-    fe.emit("nf_dsb_db", fold.figure_db(factor))
+    fe.emit("nf_dsb_db", model.figure_db(factor))
     fe.emit("trim_code", trim_code)
     fe.emit("canceller_share", canceller)
     fe.emit("lnta_factor_rf", densities[(1, 1)] / source[1])
-    fe.emit("tia_share", baseband_total / (fold.CONVERSION ** 2 * source_both))
+    fe.emit("tia_share", baseband_total / (model.CONVERSION ** 2 * source_both))
     fe.emit("tia_tail_min_ma", min(abs(current) for current in tails.values()) * 1e3)
     fe.emit_cpu()
     return 0

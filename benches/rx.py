@@ -32,8 +32,8 @@ def main():
         fe.emit("tia_input_dc_ua", max(abs(value) for value in currents) * 1e6)
 
     with Session(fe.receiver(env, "rx transient", params), workdir, name="rx") as session:
-        time, waves = fe.transient(session, fe.SETTLE + fe.SHORT_WINDOW, ["outip", "outin", "outqp", "outqn"])
-    amplitudes = fe.tones(time, waves, fe.IQ, fe.F_IF)
+        time, waves = fe.transient(session, fe.SIGNAL_SETTLE + fe.SHORT_WINDOW, ["outip", "outin", "outqp", "outqn"])
+    amplitudes = fe.tones(time, waves, fe.IQ, fe.F_IF, fe.SIGNAL_SETTLE, fe.SIGNAL_SETTLE + fe.SHORT_WINDOW)
     fe.emit("gain_db", db(abs(amplitudes[0]) / (fe.TONE / 2)))
     fe.emit("gain_q_db", db(abs(amplitudes[1]) / (fe.TONE / 2)))
     fe.emit_cpu()
