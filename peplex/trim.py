@@ -13,9 +13,9 @@ from dataclasses import dataclass, field
 BITS = 4
 
 # A step between two reads may be off the bank's by half of itself, because a missing
-# or doubled bit puts it off by all of it. The transistor bank's steps come out up to 22%
-# short of the resistor ratio (cgnr at ss and ff), which leaves 0.07 dB of the smallest
-# step, 0.24 dB, for the noise of its two readings.
+# or doubled bit puts it off by all of it. The transistor bank's steps come out up to a
+# quarter short of the resistor ratio (cgnr at tt and ff), which leaves 0.06 dB of the
+# smallest step, 0.24 dB, for the noise of its two readings.
 STEP_TOLERANCE = 0.5
 
 
