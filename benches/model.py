@@ -8,7 +8,7 @@ from dataclasses import fields
 
 import frontend as fe
 import nf
-from peplex import model, solve
+from peplex import model
 from peplex.session import Session
 from peplex.shares import grouped, mixer_source
 from peplex.tone import db, tone
@@ -50,25 +50,6 @@ def sweep(session, params, vectors, frequency):
             for name in vectors}
 
 
-def cancel(session):
-    """Leakage-test code from AC at RFIN with one refinement, and the leakage left at RFIN."""
-    def rfin(code):
-        fe.set_params(session, fe.code_params(*code))
-        return ac(session, fe.F_LEAK, ["v(rfin)"])[0]
-
-    fe.set_params(session, {"a_src": fe.LEAK, "a_rep_ac": fe.REPLICA})
-    base = rfin((0, 0))
-    units = solve.axis_responses([base], [rfin((16, 0))], [rfin((0, 16))], 16, 16)
-    first = solve.solve([base], *units)
-    code = solve.refine(first, [rfin(first)], *units)
-    residual = rfin(code)
-    fe.set_params(session, {"a_src": 1, "a_rep_ac": 0})
-    fe.emit("code_i", code[0])
-    fe.emit("code_q", code[1])
-    fe.emit("ac_rejection_db", db(abs(base) / abs(residual)))
-    return code, abs(residual) / fe.LEAK
-
-
 def lnta_block(env, workdir):
     """LNTA and canceller with each mixer holding LO0 on, at f_RF and at the leakage's frequency."""
     f = fe.F_RF
@@ -77,7 +58,8 @@ def lnta_block(env, workdir):
     core = nf.core_names(env)
     values = {}
     with Session(nf.lnta_deck(env, (0, 0)), workdir, name="model_lnta") as session:
-        code, values["alpha_leak"] = cancel(session)
+        code, residual = nf.cancel(session)
+        values["alpha_leak"] = residual / fe.LEAK
 
         # operating point
         session.command("op")

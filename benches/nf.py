@@ -6,14 +6,16 @@ each mixer holding LO0 on and its baseband pins on measuring sources at the corn
 common mode; the CG and CS currents are combined with the TIAs' transimpedances at the
 trim code.  Each TIA input sees 4 (R_switch + |Z_LNTA|), both measured at f_RF, as a
 noiseless resistor, and only the TIAs', combiner's and bias block's noise is counted there.
+The canceller's code is solved in the LNTA deck from AC at RFIN, with one refinement.
 """
 
 import re
 
 import frontend as fe
-from peplex import model
+from peplex import model, solve
 from peplex.session import Session
 from peplex.shares import grouped, largest, mixer_source, rf_shares
+from peplex.tone import db
 from peplex.trim import Tester, trim
 
 HARMONICS = (1, 3, 5, 7)
@@ -101,6 +103,26 @@ def lnta_deck(env, code):
               "hcs comb ncg vmmsip {-g_cs}",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def cancel(session):
+    """Leakage-test code from AC at RFIN with one refinement, and the leakage left at RFIN."""
+    def rfin(code):
+        fe.set_params(session, fe.code_params(*code))
+        session.command(f"ac lin 1 {fe.F_LEAK:g} {fe.F_LEAK:g}")
+        return complex(*fe.read_complex(session, ["v(rfin)"])[0])
+
+    fe.set_params(session, {"a_src": fe.LEAK, "a_rep_ac": fe.REPLICA})
+    base = rfin((0, 0))
+    units = solve.axis_responses([base], [rfin((16, 0))], [rfin((0, 16))], 16, 16)
+    first = solve.solve([base], *units)
+    code = solve.refine(first, [rfin(first)], *units)
+    residual = rfin(code)
+    fe.set_params(session, {"a_src": 1, "a_rep_ac": 0})
+    fe.emit("code_i", code[0])
+    fe.emit("code_q", code[1])
+    fe.emit("ac_rejection_db", db(abs(base) / abs(residual)))
+    return code, abs(residual)
 
 
 # the TIAs and the combiner, each input behind what the mixer shows it
@@ -212,8 +234,8 @@ def rf_noise(session, gains):
 def main():
     env = fe.environment()
     workdir = fe.Path(env["dir"])
-    code = fe.test_code(env, workdir)
-    with Session(lnta_deck(env, code), workdir, name="nf_lnta") as session:
+    with Session(lnta_deck(env, (0, 0)), workdir, name="nf_lnta") as session:
+        cancel(session)
         session.command(f"ac lin 1 {fe.F_RF:g} {fe.F_RF:g}")
         cg, cs = (abs(complex(*values)) for values in fe.read_complex(session, ["i(vmmgip)", "i(vmmsip)"]))
         sources = mixer_sources(session)

@@ -45,8 +45,10 @@ that made them.
      - serious
      - C_F bank switched by the same TRIM bits, fitted so that R_F C_F stays within a few
        percent of the 60 MHz pole.
-     - ``cgnr`` at ss prints the rejection with TRIM forced to 0 and to 15 beside the
-       searched result.
+     - The ``cgnr`` run at ss of commit e85ce42 printed the rejection with TRIM forced
+       to 0 and to 15 (17.4 and 19.3 dB) beside the searched result (36.2 dB). The
+       sign-off no longer repeats those two transients, whose 3 to 4 CPU minutes went to
+       the model bench.
    * - R5
      - A 0.6 V baseband common mode leaves the PMOS pair's tail without headroom at ss,
        -40 C.
