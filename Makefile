@@ -3,7 +3,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/peplex.toml
 
-.PHONY: all venv tables test layout leak rx signoff clean
+.PHONY: all venv tables test layout leak rx plots signoff clean
 
 all: test
 
@@ -33,6 +33,11 @@ leak: tables
 
 rx: tables
 	signoff sim $(CONFIG) rx --corner tt
+
+# datasheet plots at tt, on the header and netlist of an s11 run
+plots: venv tables
+	signoff sim $(CONFIG) s11 --corner tt --samples 0 --out build/plots/signoff
+	$(VENV)/bin/python doc/plots.py build/plots
 
 signoff: tables
 	signoff run $(CONFIG)

@@ -218,8 +218,12 @@ def emit_cpu():
     emit("cpu_minutes", seconds / 60)
 
 
-def ac_code(env, workdir, title="code solve from AC at RFIN"):
-    """Leakage-test code from the canceller's small-signal responses at RFIN, 600 MHz."""
+def ac_code(env, workdir, title="code solve from AC at RFIN", refine=False):
+    """Leakage-test code from the canceller's small-signal responses at RFIN, 600 MHz.
+
+    With refine, the residual at the solved code is solved once more with the same axis
+    responses, as the leak bench does at baseband.
+    """
     deck = receiver(env, title, {"a_leak": LEAK, "a_rep": REPLICA, "p_cen": 1}, lo=False)
     with Session(deck, workdir, name="acsolve") as session:
         def rfin(code_i, code_q):
@@ -235,6 +239,8 @@ def ac_code(env, workdir, title="code solve from AC at RFIN"):
         with_q = rfin(0, 16)
         units = solve.axis_responses([base], [with_i], [with_q], 16, 16)
         code = solve.solve([base], *units)
+        if refine:
+            code = solve.refine(code, [rfin(*code)], *units)
         residual = rfin(*code)
     return code, abs(base), abs(residual)
 

@@ -138,6 +138,16 @@ Trim codes over the corners
    gives 4 (ff) and 6 (tt) in cgnr. The nf bench's search then runs from 5 (ff) to 14
    (ss, 85 C).
 
+Test code without refinement
+   The nf bench took the canceller's code from one AC solve on the whole receiver, which
+   left only 16.7 dB of the leakage at RFIN at tt (code -17, -9), so the class-A current
+   and the canceller's noise were those of a code off the null by a few units on the Q
+   axis. The bench now solves in its own LNTA deck and refines once with the same axis
+   responses, as the leak bench does at baseband, which gives 25.5 dB at tt (code -18,
+   -4). Nothing in the circuit changed. At 85 C NF is then 6.93 dB (tt), 7.07 dB (ss) and
+   7.01 dB (ff), with canceller shares of 0.74, 0.72 and 0.77 (``signoff sim`` of nf at each corner,
+   on the code of commit 01d577d). The nf row stays unmet at ss and ff.
+
 Canceller
 ---------
 
@@ -201,6 +211,23 @@ RFIN capacitance 1.2 pF
    -8.8 dB). Bits drawn as multi-finger devices with shared drains, L 0.18 near devices
    and narrower sinks brought it to 0.45 to 0.5 pF (S11 -10.9 dB).
 
+Model
+-----
+
+Model gain 1.2 dB above the transistors
+   The first model took each mixer's RF impedance as its switch alone, measured with the
+   baseband held at an ideal common mode, and gave 25.78 dB at tt against 24.62 dB from
+   the receiver transient at the same code. The TIA inputs are not a perfect virtual
+   ground at 25 MHz (133 ohm differential on the CG side, 46 ohm on the CS side at tt),
+   and a 4-phase mixer shows 2/pi^2 of each input's half at RF in series with its switch,
+   which takes current from the switch into R_CG and C_eq. With that term the model
+   is 0.50 dB (tt), 0.23 dB (ss) and 0.88 dB (ff) above the transistors.
+
+Negative load capacitance at ff
+   The CS drain load fitted as R parallel C came out with -0.20 pF at ff, because the DC
+   block and the cascode make that load slightly inductive at 525 MHz, and the model's
+   parameter check refused it. A load's fitted capacitance may now be negative.
+
 Bias
 ----
 
@@ -255,6 +282,11 @@ Sign-off CPU time
    (54 s for a 60 ns read either way), because the LO edges set the step, so it was not
    kept. With four runs at a time instead of eight, the CI run of d22fa4f took 89.1 CPU
    minutes; rx at tt took 2.2 CPU minutes alone against 2.8 with six runs beside it.
+   The model bench adds about 2.7 CPU minutes a corner, most of it one 60 ns receiver
+   transient. To make room, rx now reads after 20 ns as the trim reads do (24.617 dB at
+   tt against 24.62 dB after 40 ns), cgnr no longer repeats its rejection at TRIM 0 and
+   15 at ss (4.5 CPU minutes in that run), and nf solves its code in its own LNTA deck
+   instead of a whole-receiver session, 0.2 CPU minutes less a run.
 
 Benches on the extracted core
    Once the core ran as extracted, rx stopped with "no such device" on

@@ -1,0 +1,366 @@
+Peplex datasheet
+================
+
+Peplex is a receiver front end for a software-defined radio transceiver on SKY130,
+delivered as a hard macro. It receives 0.4 to 1.0 GHz from a 50 ohm antenna and gives
+differential I and Q baseband outputs. A noise-cancelling LNTA takes the antenna current
+in a common-gate (CG) device, which sets the input match, and senses the input voltage
+with a cascoded common-source (CS) device. Each LNTA output drives a 4-phase passive
+current-mode mixer and two TIAs, and a resistor combiner adds the CG and CS outputs with
+the polarity that cancels the CG device's noise. An active canceller, driven by a
+replica of the transmitter, injects a current at RFIN that nulls the transmitter's
+leakage before any gain. The CG-to-CS weight is trimmed in production through
+TRIM[3:0] (see the tester procedure). The macro needs no logic and has no clock of its
+own: the codes are static pins and the four LO phases come from the chip's LO generator.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 62
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.71 to 1.89 V
+   * - RFIN
+     - in
+     - antenna, 50 ohm, DC-blocked on the board. Peplex sets its DC level and draws no
+       DC through it.
+   * - REPLICA
+     - in
+     - transmitter replica from a 50 ohm source, AC-coupled on chip and not terminated
+   * - LO0, LO1, LO2, LO3
+     - in
+     - 25% duty phases at 0, 90, 180 and 270 degrees, CMOS levels
+   * - CEN
+     - in
+     - canceller enable. Low turns every canceller cell and balancing sink off.
+   * - CIS, CI[4:0], CQS, CQ[4:0]
+     - in
+     - canceller sign and magnitude for the I and Q axes (-31 to +31 each)
+   * - TRIM[3:0]
+     - in
+     - CG-side TIA feedback code. R_F scales from 0.75 (code 0) to 1.25 (code 15) of
+       nominal.
+   * - OUTIP, OUTIN, OUTQP, OUTQN
+     - out
+     - combined baseband outputs, for a 1 pF load per pin
+   * - TCGP, TCGN, TCSP, TCSN
+     - out
+     - CG-I and CS-I TIA outputs for the production trim, for a 1 pF load per pin
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -40 to 85 C
+   * - RF band
+     - 0.4 to 1.0 GHz. The figures below are at LO 500 MHz and RF 525 MHz.
+   * - LO
+     - four 25% phases, 0 V to VDD, 50 ps edges, through 50 ohm
+   * - Transmitter leakage at RFIN
+     - -20 dBm at 600 MHz in the figures below, with the replica at -10 dBm
+   * - Canceller code
+     - solved on the part from three readings and one refinement (leak bench)
+   * - Loads
+     - 1 pF per output pin
+
+Performance
+-----------
+
+Each figure is the worst at its corner, over -40, 27 and 85 C where the row names those
+temperatures. The corners are tt (1.8 V, 27 C), ss (1.71 V, -40 C, high resistance and
+capacitance) and ff (1.89 V, 85 C, low resistance and capacitance). The source column
+says how each figure was made:
+
+- E: ngspice on transistors, the LNTA core extracted from its layout (capacitance only),
+  the other blocks as schematics with estimated wire loads.
+- E+M: .noise on the same circuits, folded over the mixer's harmonics by the model.
+  ngspice has no periodic noise analysis, so the noise figure is an estimate.
+- M: the model of gain and noise (``peplex/model.py``), with its parameters taken from
+  block simulations at the same corner.
+
+The runs are:
+
+- CI f740abc: ``bash .ci/run`` on commit f740abc, a clean clone with an empty HOME.
+- sim 01d577d: ``signoff sim signoff/peplex.toml BENCH --corner C --samples 0`` on
+  commit 01d577d, one run a corner.
+
+.. list-table:: Specification rows
+   :header-rows: 1
+   :widths: 26 14 9 9 9 7 12 14
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+     - Run
+     - Status
+   * - Conversion gain, -60 dBm to the I output
+     - at least 20 dB
+     - 24.62
+     - 25.10
+     - 23.51
+     - E
+     - CI f740abc
+     - met
+   * - S11, worst over 0.4 to 1.0 GHz
+     - at most -7 dB
+     - -9.60
+     - -9.41
+     - -9.30
+     - E
+     - CI f740abc
+     - met
+   * - DSB noise figure
+     - at most 7 dB
+     - 6.93
+     - 7.07
+     - 7.01
+     - E+M
+     - sim 01d577d
+     - unmet at ss and ff, 85 C
+   * - CG-noise rejection after trim
+     - at least 15 dB
+     - 29.5
+     - 36.2
+     - 25.5
+     - E
+     - CI f740abc
+     - met
+   * - CG-noise rejection, five mismatch samples at tt
+     - at least 15 dB
+     - 24.5
+     -
+     -
+     - E
+     - CI f740abc
+     - met
+   * - Leakage rejection, canceller on against off
+     - at least 20 dB
+     - 35.6
+     - 33.3
+     - 30.5
+     - E
+     - CI f740abc
+     - met
+   * - Power, canceller on
+     - at most 55 mW
+     - 49.6
+     -
+     -
+     - E
+     - CI f740abc
+     - met (judged at tt)
+   * - Tone gain with the leakage cancelled
+     - at least 20 dB
+     - 24.63
+     - 25.08
+     - 23.50
+     - E
+     - CI f740abc
+     - met
+   * - TIA differential phase margin
+     - at least 45 deg
+     - 75.2
+     - 75.1
+     - 76.0
+     - E
+     - CI f740abc
+     - met
+   * - TIA common-mode phase margin
+     - at least 45 deg
+     - 75.0
+     - 76.1
+     - 74.4
+     - E
+     - CI f740abc
+     - met
+   * - Bias start-up time
+     - at most 10 us
+     - 0.79
+     - 1.16
+     - 0.47
+     - E
+     - CI f740abc
+     - met
+   * - Bias start-up level, final over intended current
+     - 0.95 to 1.05
+     - 1.00
+     - 1.00
+     - 1.00
+     - E
+     - CI f740abc
+     - met
+   * - Model against transistors, conversion gain
+     - at most 1 dB
+     - 0.50
+     - 0.23
+     - 0.88
+     - M, E
+     - sim 01d577d
+     - met
+   * - Effective out-of-band IIP3 under cancellation (stretch)
+     - at least +10 dBm
+     - +3.4
+     - -1.3
+     - +9.96
+     - M
+     - sim 01d577d
+     - unmet, gates nothing
+   * - Canceller noise-figure penalty (stretch)
+     - at most 1 dB
+     - 0.98
+     - 0.89
+     - 1.12
+     - M
+     - sim 01d577d
+     - unmet at ff, gates nothing
+   * - S11 of the LNTA alone, core drawn (lnta_core)
+     - at most -7 dB
+     - -9.60
+     - -9.41
+     - -9.30
+     - E
+     - CI f740abc
+     - met
+
+The project adds rows of its own, all met in CI f740abc:
+
+.. list-table:: Project rows
+   :header-rows: 1
+   :widths: 40 16 10 10 10 14
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+   * - CG and CS TIA output common mode settled after supply ramps
+     - at most 10 us
+     - 0.79
+     - 1.16
+     - 0.47
+     - E
+   * - Canceller tail headroom, least V_DS - V_DSsat
+     - at least 0 V
+     - 0.080
+     - 0.047
+     - 0.107
+     - E
+   * - Canceller pair headroom, least V_DS - V_DSsat
+     - at least 0 V
+     - 0.297
+     - 0.493
+     - 0.100
+     - E
+   * - CG current settled within 1% after CEN rises
+     - at most 1 us
+     - 0.131
+     - 0.195
+     - 0.135
+     - E
+   * - CG current settled within 1% after a 16-unit code bit toggles
+     - at most 1 us
+     - 0.178
+     - 0.229
+     - 0.182
+     - E
+
+Noise figure
+------------
+
+The noise figure misses 7 dB at 85 C at the ss and ff corners and meets it everywhere
+else. The table gives every point (E+M, sim 01d577d) and, at each corner's own
+temperature, the model's figure beside it (M, sim 01d577d).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 36
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 85 C
+     - Model at the corner's temperature
+   * - tt
+     - 5.29
+     - 6.19
+     - 6.93
+     - 5.93 (27 C)
+   * - ss
+     - 5.42
+     - 6.34
+     - 7.07
+     - 5.19 (-40 C)
+   * - ff
+     - 5.33
+     - 6.19
+     - 7.01
+     - 6.67 (85 C)
+
+The model reads 0.23 to 0.34 dB below the nf bench, because it counts the sources of
+equation (9) of "Low-Noise Active Cancellation of Transmitter Leakage and Transmitter Noise
+in Broadband Wireless Receivers for FDD/Co-Existence" (Section III-B), the loads, the switches, the DC return sink and
+the canceller, but not the bias networks, the cascode or the gate resistances.
+
+After the antenna, the largest shares of the noise at 525 MHz are the canceller at its
+test code (0.69 to 0.77 of the antenna's noise), the CS device, the TIAs (0.44 to 0.68)
+and the DC return sink. With the canceller off the model gives 4.30 to 5.55 dB, so
+the canceller costs 0.89 to 1.12 dB. Its class-A cells are the first lever for a later
+revision.
+
+Cross-modulation
+----------------
+
+Under cancellation the leakage left at RFIN is small, and the model finds that the
+triple beat is set by the canceller's own second-order current, which beats the two
+leakage tones down to their spacing at RFIN, where the CS device's second-order term
+mixes that beat with an in-band jammer (the second-order term of equation (12) of
+"Low-Noise Active Cancellation of Transmitter Leakage and Transmitter Noise in Broadband
+Wireless Receivers for FDD/Co-Existence", Section III-C). The effective out-of-band IIP3
+follows from equation (13) of the same paper. It is -1.3 to +9.96 dBm over the corners,
+against the stretch goal of +10 dBm.
+
+Curves
+------
+
+.. figure:: gain_nf.png
+
+   Conversion gain and DSB noise figure across the band at tt. Lines: the model with the
+   parameters of its 500 MHz block simulations. Points: the receiver transient (gain) and
+   the nf bench (noise figure) at LO 0.4, 0.5 and 1.0 GHz. Made by ``make plots``.
+
+.. figure:: s11.png
+
+   S11 from 0.4 to 1.0 GHz at tt (E, ``make plots``).
+
+.. figure:: leak_phase.png
+
+   Leakage rejection at RFIN against the leakage's phase relative to the replica, with
+   the code solved at each phase from AC at 600 MHz (E, ``make plots``). The specification's
+   row is judged on the leak bench's baseband transient, not on this AC figure.
+
+.. figure:: trim_curve.png
+
+   CG-over-CS gain mismatch at each TRIM code, read by the simulated tester at tt
+   (E, ``make plots``), with the bank's ideal steps through the measured curve.
+
+.. figure:: lnta_core.png
+
+   The drawn LNTA core, 64.7 by 50.2 um (``make layout``).

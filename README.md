@@ -23,20 +23,23 @@ bias: beta multiplier + start-up --> every block; TRIM[3:0] --> CG TIA R_F and C
 
 ## Results
 
-Figures from the CI run of commit f740abc on 2026-12-20 (`bash .ci/run` on a clean clone
-with an empty HOME). `signoff run signoff/peplex.toml` ended SIGNOFF OPEN and
-`signoff run signoff/lnta_core.toml` ended SIGNOFF PASS. Every figure comes from
-transistors with the LNTA core extracted from its layout (capacitance only) and the other
-blocks on their schematics with estimated wire loads. The noise figure is an estimate
-from .noise folded over the 4-phase mixer's harmonics. Each column gives the worst value
-at that corner, over its temperatures where the row names them, and over the five
-mismatch samples for the mismatch row.
+Most figures come from the CI run of commit f740abc on 2026-12-20 (`bash .ci/run` on a
+clean clone with an empty HOME), where `signoff run signoff/peplex.toml` ended SIGNOFF
+OPEN and `signoff run signoff/lnta_core.toml` ended SIGNOFF PASS. The noise figure and
+the model's rows come from `signoff sim signoff/peplex.toml BENCH --corner C --samples 0`
+on commit 01d577d, because the nf bench now refines its test code and the model bench is
+new. Every transistor figure comes from ngspice with the LNTA core extracted from its
+layout (capacitance only) and the other blocks on their schematics with estimated wire
+loads. The noise figure is an estimate from .noise folded over the 4-phase mixer's
+harmonics by the model. Each column gives the worst value at that corner, over its
+temperatures where the row names them, and over the five mismatch samples for the
+mismatch row. `doc/datasheet.rst` has the same figures with their runs, and the curves.
 
 | Row | Limit | tt | ss | ff | Worst at | Status |
 |---|---|---|---|---|---|---|
 | gain, conversion gain to the I output | at least 20 dB | 24.62 | 25.10 | 23.51 | ff | met |
 | s11, worst from 0.4 to 1.0 GHz | at most -7 dB | -9.60 | -9.41 | -9.30 | ff | met |
-| nf, DSB noise figure at -40, 27 and 85 C | at most 7 dB | 7.04 | 7.14 | 7.23 | ff, 85 C | unmet, pending |
+| nf, DSB noise figure at -40, 27 and 85 C | at most 7 dB | 6.93 | 7.07 | 7.01 | ss, 85 C | unmet, pending |
 | cg_rejection, CG-noise rejection after trim | at least 15 dB | 29.5 | 36.2 | 25.5 | ff | met |
 | cg_rejection_mismatch, five samples | at least 15 dB | 24.5 | | | tt, sample 1 | met |
 | leak_rejection, canceller on against off | at least 20 dB | 35.6 | 33.3 | 30.5 | ff | met |
@@ -47,13 +50,17 @@ mismatch samples for the mismatch row.
 | tia_cm_stability, common-mode phase margin | at least 45 deg | 75.0 | 76.1 | 74.4 | ff, -40 C | met |
 | bias_startup_time | at most 10 us | 0.79 | 1.16 | 0.47 | ss, -40 C | met |
 | bias_startup_level | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | | met |
-| model_agreement (model against transistors) | at most 1 dB | | | | | no bench yet, pending |
-| iip3_effective, stretch (model) | at least +10 dBm | | | | | no bench yet |
-| canceller_nf_penalty, stretch (model) | at most 1 dB | | | | | no bench yet |
+| model_agreement, model against the receiver transient | at most 1 dB | 0.50 | 0.23 | 0.88 | ff | met |
+| iip3_effective, stretch (model) | at least +10 dBm | +3.4 | -1.3 | +9.96 | ss | unmet, gates nothing |
+| canceller_nf_penalty, stretch (model) | at most 1 dB | 0.98 | 0.89 | 1.12 | ff | unmet at ff, gates nothing |
 | lnta_s11, S11 of the extracted LNTA (lnta_core configuration) | at most -7 dB | -9.60 | -9.41 | -9.30 | ff | met |
 
-The noise figure meets 7 dB at -40 and 27 C at every corner and misses it at 85 C, after
-the three attempts recorded in `doc/design_notes.rst`. The project adds rows of its own:
+The noise figure meets 7 dB at -40 and 27 C at every corner and at 85 C at tt, and
+misses it at 85 C at ss and ff after the three attempts recorded in
+`doc/design_notes.rst`. The model's own figure is 5.93 dB (tt, 27 C), 5.19 dB (ss,
+-40 C) and 6.67 dB (ff, 85 C), 0.23 to 0.34 dB below the nf bench at the same points,
+because it leaves out the bias networks, the cascode and the gate resistances. The
+project adds rows of its own:
 
 | Row | Limit | tt | ss | ff | Worst at | Status |
 |---|---|---|---|---|---|---|
@@ -64,14 +71,14 @@ the three attempts recorded in `doc/design_notes.rst`. The project adds rows of 
 | canceller_enable_settling, CG current within 1% after CEN rises | at most 1 us | 0.131 | 0.195 | 0.135 | ss | met |
 | canceller_code_settling, CG current within 1% after a 16-unit bit toggles | at most 1 us | 0.178 | 0.229 | 0.182 | ss | met |
 
-The drawn core is 64.7 by 50.2 um (3244 um2). Both planted faults were caught in that run:
-Miller capacitors a tenth as wide took the common-mode margin to 17.0 degrees, and the CG
-device drawn without its deep n-well shorted RFIN to the substrate, which LVS refused.
-
-The whole of `.ci/run` took 1481 s of wall time and 92.3 CPU minutes (5479.9 s user and
-60.4 s system) on an 8-thread machine, of which `signoff run signoff/peplex.toml` took
-1370 s and 89.9 CPU minutes and `signoff run signoff/lnta_core.toml` 22 s and 0.9 CPU
-minutes. The sign-off runs four simulations at a time (`-j 4`).
+The drawn core is 64.7 by 50.2 um (3244 um2). Three faults are planted, each a patch
+that the sign-off applies to a copy. In CI f740abc the TIA's Miller capacitors drawn a
+tenth as wide took the common-mode margin to 17.0 degrees, and the CG device drawn
+without its deep n-well shorted RFIN to the substrate, which LVS refused. The third, the
+DC return sink's source wired to VSS, shorts its degeneration. Run on its own at tt on
+commit 0236d69, it took S11 to -3.3 dB, and it moved the model: NF from 5.93 to
+11.9 dB and model gain from 25.1 to 18.7 dB, against 16.8 dB from the receiver
+transient. Peplex has no logic, so it has no RTL, no OpenROAD flow and no logic fault.
 
 ## Sign-off
 
@@ -80,6 +87,30 @@ of the specification on the project's benches at the three corners. Only a run w
 line reads SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN at best,
 and every row that is not met, and every part not built yet, stands in `signoff/pending`
 with its reason, which CI prints.
+
+CI f740abc took 1481 s of wall time and 92.3 CPU minutes on an 8-thread machine, four
+simulations at a time (`-j 4`). The table gives each bench's CPU minutes in that run,
+and for the benches changed since, in the runs of commit 01d577d (three at a time).
+
+| Bench | Kind | What it runs | Runs | CPU minutes |
+|---|---|---|---|---|
+| rx | command | code solve from AC at RFIN, operating point, one 60 ns receiver transient with the -60 dBm tone | 3 | 5.9 (40 ns of settling then) |
+| s11 | deck | AC from 0.4 to 1.0 GHz, pad, canceller at full scale, each mixer with one phase on | 3 | 0.4 |
+| nf | command | code solve and refinement in the LNTA deck, .noise of the LNTA and canceller at RF harmonics and of the TIAs, folded by the model | 9 | 6.8 (01d577d) |
+| cgnr | command | production trim through the simulated tester, then one transient with the two current tones | 8 | 47.5, of which about 3 for two transients at ss no longer run |
+| leak | command | leakage alone, both axes, solve, refinement, the duplex run, and the one-cell canceller deck | 3 | 20.2 |
+| stab | deck | loop gains of the CG TIA at TRIM 0 and 15 and of the CS TIA behind the LNTA and the mixers, differential and common mode | 6 | 2.4 |
+| start | deck | supply ramps of 1 us and 1 ms with the bias, one CG and one CS TIA | 6 | 4.3 |
+| enable | command | CEN and then the 16-unit bits stepped at the test code with the LO static, 10 us | 3 | 1.1 |
+| model | command | the model's block simulations (LNTA deck, TIA deck, power sweeps) and one 60 ns receiver transient | 3 | 7.0 (01d577d) |
+| faults | deck | stab on the Miller-width patch, s11 on the sink patch | 6 and 3 | 1.8 and about 0.4 |
+| lnta_s11 | deck | `benches/s11.sp` in the lnta_core configuration, after its DRC, LVS and extraction | 3 | 0.9 in all |
+
+The command benches print their own CPU minutes, simulators included. A deck's figure is
+the span of its run folder's files, each run being one ngspice thread. The 8 runs of
+cgnr are one a corner and five mismatch samples at tt. A run costs less CPU time when
+fewer runs share the machine: rx at tt took 2.2 CPU minutes run alone here, against 2.8
+with six runs beside it.
 
 ## Getting started
 
@@ -92,13 +123,14 @@ under `$PDK_ROOT`), two commands do all the set-up and run the work:
 | `make test` | builds a Python environment in `build/venv` and the gm/ID tables, then runs the tests |
 
 `make layout` draws the LNTA core into `build/gds/lnta_core.gds` and its picture into
-`doc/lnta_core.png`. `bash .ci/run` is what CI runs: the packages, `make test`,
-`make layout`, `signoff run` on each configuration in `signoff/`, and the pending list.
-`make signoff` runs the sign-off of the receiver alone. From PyPI the project takes
-pytest, gdstk and matplotlib (`requirements.txt`); NumPy comes with the machine's
-Python 3.11.
+`doc/lnta_core.png`. `make plots` runs the datasheet's sweeps at tt and draws its plots
+into `doc/` (about 35 CPU minutes). `bash .ci/run` is what CI runs: the packages,
+`make test`, `make layout`, `signoff run` on each configuration in `signoff/`, and the
+pending list. `make signoff` runs the sign-off of the receiver alone. From PyPI the
+project takes pytest, gdstk and matplotlib (`requirements.txt`); NumPy comes with the
+machine's Python 3.11.
 
-## Blocks and benches
+## Blocks, model and documents
 
 | Block | File | Contents |
 |---|---|---|
@@ -111,29 +143,23 @@ Python 3.11.
 | bias | `circuits/bias.spice` | constant-gm beta multiplier, start-up, mirrors, baseband common mode |
 | peplex | `circuits/peplex.spice` | top level with the macro pins |
 
-| Bench | Kind | What it runs | Runs | CPU minutes |
-|---|---|---|---|---|
-| rx | command | code solve from AC at RFIN, operating point, one 80 ns receiver transient with the -60 dBm tone | 3 | 5.9 |
-| s11 | deck | AC from 0.4 to 1.0 GHz, pad, canceller at full scale, each mixer with one phase on | 3 | 0.4 |
-| nf | command | .noise of the LNTA and canceller at RF harmonics and of the TIAs, folded; prints its five largest contributors | 9 | 6.0 |
-| cgnr | command | production trim through the simulated tester, then one transient with the two current tones | 8 | 47.5 |
-| leak | command | leakage alone, both axes, solve, refinement, the duplex run, and the one-cell canceller deck | 3 | 20.2 |
-| stab | deck | loop gains of the CG TIA at TRIM 0 and 15 and of the CS TIA behind the LNTA and the mixers, differential and common mode | 6 | 2.4 |
-| start | deck | supply ramps of 1 us and 1 ms with the bias, one CG and one CS TIA | 6 | 4.3 |
-| enable | command | CEN and then the 16-unit bits stepped at the test code with the LO static, 10 us | 3 | 1.1 |
-| stab, planted fault | deck | the stab rows again on a copy with `tests/faults/tia_miller_width.patch` | 6 | 1.8 |
-| lnta_s11 | deck | `benches/s11.sp` in the lnta_core configuration, after its DRC, LVS and extraction | 3 | 0.9 in all |
+The model (`peplex/model.py`) gives conversion gain, DSB noise figure and the effective
+out-of-band IIP3 from one corner's block figures. Its noise figure is the
+noise-cancelling expression of "Low-Noise Active Cancellation of Transmitter Leakage and
+Transmitter Noise in Broadband Wireless Receivers for FDD/Co-Existence" (Section III-B,
+equation (9)), with complex transfers at each band that the 4-phase mixer folds onto
+baseband and the canceller's noise at RFIN, where ours injects. Its triple beat is
+equation (12) of Section III-C and its IIP3 equation (13). The model bench writes the
+parameters it used to `model_parameters.json` in its run folder. The nf bench folds with
+the same code.
 
-The command benches print their own CPU minutes, simulators included. A deck's figure is
-the span of its run folder's files, each run being one ngspice thread, in the same CI run.
-The 8 runs of cgnr are one a corner and five mismatch samples at tt. A run costs less CPU
-time when fewer runs share the machine: rx at tt took 2.2 CPU minutes run alone here,
-against 2.8 with six runs beside it.
+Other Python in `peplex/`: gm/ID tables (`gmid.py`, `make tables`), tone measurement
+(`tone.py`), settling and step measurement (`settle.py`), noise contributors
+(`shares.py`), the canceller code solve (`solve.py`), and the production trim and its
+tester interface (`trim.py`, with `spicetester.py` driving an ngspice session). Test
+inputs the project wrote are in `tests/cases/` and the planted faults in `tests/faults/`.
 
-Python in `peplex/`: gm/ID tables (`gmid.py`, `make tables`), tone measurement (`tone.py`),
-settling and step measurement (`settle.py`), noise contributors (`shares.py`), the
-canceller code solve (`solve.py`), the production trim and its tester interface
-(`trim.py`, with `spicetester.py` driving an ngspice session), and the first cut of the
-4-phase noise folding (`fold.py`). Planted faults, each a patch that the sign-off applies
-to a copy, are in `tests/faults/`. `doc/design_review.rst` holds the reviews and
-`doc/design_notes.rst` the failures met on the way.
+`doc/datasheet.rst` is the datasheet, `doc/tester_procedure.rst` tells a production
+tester how to run the trim, `doc/design_review.rst` holds the reviews and
+`doc/design_notes.rst` the failures met on the way. The PNG plots in `doc/` are made by
+`doc/plots.py` (`make plots`) and `layout/lnta_core.py` (`make layout`).
