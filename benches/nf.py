@@ -24,6 +24,8 @@ SUFFIXES = (".id", ".1overf", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd",
 BASEBAND_BLOCKS = ("xtcgi.", "xtcgq.", "xtcsi.", "xtcsq.", "xcomb.", "xbias.")
 TIAS = ("xtcgi", "xtcgq", "xtcsi", "xtcsq")
 LISTED = 5
+# a part is trimmed once, at LO 500 MHz; a sweep of the LO sets this to that code
+TRIM_CODE = None
 
 
 def totals(names):
@@ -176,10 +178,12 @@ def tia_deck(env, sources):
 
 def baseband(env, workdir, sources, currents):
     with Session(tia_deck(env, sources), workdir, name="nf_tia") as session:
-        # the trim, on the LNTA's signal currents
-        fe.set_params(session, {"a_cg": currents["cg"], "a_cs": currents["cs"]})
-        result = trim(AcTester(session))
-        fe.set_params(session, fe.trim_params(result.code))
+        # the trim, on the LNTA's signal currents, unless the code is given
+        code = TRIM_CODE
+        if code is None:
+            fe.set_params(session, {"a_cg": currents["cg"], "a_cs": currents["cs"]})
+            code = trim(AcTester(session)).code
+        fe.set_params(session, fe.trim_params(code))
 
         # transimpedances to the I output and input impedances, per unit of differential
         # current; the source resistors are taken off the input's
@@ -198,7 +202,7 @@ def baseband(env, workdir, sources, currents):
     own = {name: value for name, value in parts.items() if any(block in name for block in BASEBAND_BLOCKS)}
     if not any(".xtcgi." in name for name in own):
         raise fe.BenchError("no noise listed for the CG TIA")
-    return result.code, gains, own, dict(zip(TIAS, tails)), inputs
+    return code, gains, own, dict(zip(TIAS, tails)), inputs
 
 
 def mixer_sources(session):

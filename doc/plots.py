@@ -298,27 +298,30 @@ def printed(function, names):
 
 
 def gain_nf(env, folder):
-    # the model bench and the nf bench at each LO, each in its own folder; the model's
-    # curve takes the 500 MHz block figures
+    # the model bench and the nf bench at each LO, each in its own folder, with the TIAs at
+    # the code trimmed at 500 MHz, as a part runs; the model's curve takes the 500 MHz block
+    # figures
     rows = []
-    parameters = None
-    saved = (fe.F_LO, fe.F_RF, os.environ["SIGNOFF_DIR"])
+    parameters = trimmed = None
+    saved = (fe.F_LO, fe.F_RF, os.environ["SIGNOFF_DIR"], nf.TRIM_CODE)
     try:
-        for f_lo in LO_POINTS:
+        for f_lo in sorted(LO_POINTS, key=lambda f: f != 500e6):
             fe.F_LO, fe.F_RF = f_lo, f_lo + fe.F_IF
             work = folder / "gain_nf" / f"{f_lo / 1e6:.0f}"
             work.mkdir(parents=True, exist_ok=True)
             os.environ["SIGNOFF_DIR"] = str(work)
-            figures = printed(model_bench.main, ["transistor_gain_db", "model_gain_db", "model_nf_db"])
+            figures = printed(model_bench.main, ["trim_code", "transistor_gain_db", "model_gain_db", "model_nf_db"])
             figures.update(printed(nf.main, ["nf_dsb_db"]))
             rows.append((f_lo, figures["transistor_gain_db"], figures["model_gain_db"], figures["nf_dsb_db"],
                          figures["model_nf_db"]))
             if f_lo == 500e6:
                 parameters = model.Parameters.load(work / "model_parameters.json")
+                trimmed = nf.TRIM_CODE = int(figures["trim_code"])
     finally:
-        fe.F_LO, fe.F_RF, os.environ["SIGNOFF_DIR"] = saved
+        fe.F_LO, fe.F_RF, os.environ["SIGNOFF_DIR"], nf.TRIM_CODE = saved
     if parameters is None:
         raise PlotError("no model parameters at 500 MHz")
+    rows.sort()
     write_data(folder, "gain_nf", ["lo_hz", "transistor_gain_db", "model_gain_db", "nf_db", "model_nf_db"], rows)
 
     band = np.linspace(0.4e9, 1.0e9, 61)
@@ -338,7 +341,8 @@ def gain_nf(env, folder):
         axes.grid(True, linewidth=0.4, alpha=0.6)
         axes.tick_params(labelsize=8)
         axes.legend(fontsize=7, loc="lower left")
-    save(fig, env, "gain_nf", "lines: model; points: transistors (gain) and .noise folded by the model (NF)")
+    save(fig, env, "gain_nf", f"lines: model; points: transistors (gain), .noise folded by the model (NF); "
+                              f"TRIM {trimmed} from 500 MHz")
     print("gain_nf: " + ", ".join(f"{f / 1e9:.1f} GHz {g:.2f} dB and {n:.2f} dB" for f, g, _, n, _ in rows))
 
 
