@@ -214,8 +214,13 @@ def leak_phase(env, folder):
 
     data = np.array(rows, dtype=float)
     phase, rejection = data[:, 0], data[:, 5]
-    fig, axes = figure("Leakage rejection at RFIN, 600 MHz, code solved and refined per phase")
-    axes.plot(phase, rejection, "o-", color="C0", markersize=3.5, linewidth=1.2)
+    full = np.maximum(np.abs(data[:, 1]), np.abs(data[:, 2])) >= 31
+    fig, axes = figure("Leakage rejection at RFIN, 600 MHz, refined code")
+    axes.plot(phase, rejection, "o-", color="C0", markersize=3.5, linewidth=1.2, label="code within range")
+    if full.any():
+        axes.plot(phase[full], rejection[full], "o", color="C3", markersize=5,
+                  label="an axis at full scale (31)")
+    axes.legend(fontsize=8, loc="lower left")
     axes.set_xlabel("Leakage phase against the replica (degrees)", fontsize=9)
     axes.set_ylabel("Rejection at RFIN (dB)", fontsize=9)
     axes.set_xlim(-5, 350)
