@@ -126,6 +126,10 @@ def lnta_block(env, workdir):
         replica = sweep(session, {"a_tone": 0, "a_rep": fe.REPLICA}, ["i(vmc)"], fe.F_LEAK)
     values.update(coefficients(values, levels))
     values["k2_canceller"] = 2 * abs(replica["i(vmc)"][1]) / fe.REPLICA ** 2
+    # the canceller enters the model by its noise and its second-order current, because
+    # it injects at RFIN, so its transconductance is only printed
+    print(f"canceller: {abs(replica['i(vmc)'][0]) / fe.REPLICA * 1e3:.2f} mS at the test code, "
+          f"second harmonic {abs(replica['i(vmc)'][1] / replica['i(vmc)'][0]):.4f} of the fundamental")
     return code, values, sources, currents
 
 

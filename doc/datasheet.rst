@@ -353,8 +353,11 @@ Curves
 .. figure:: leak_phase.png
 
    Leakage rejection at RFIN against the leakage's phase relative to the replica, with
-   the code solved at each phase from AC at 600 MHz (E, ``make plots``). The specification's
-   row is judged on the leak bench's baseband transient, not on this AC figure.
+   the code solved and refined at each phase from AC at 600 MHz (E, ``make plots``). The
+   specification's row is judged at phase 0 on the leak bench's baseband transient, not on
+   this AC figure. From 240 to 285 degrees the Q axis reaches full scale and -20 dBm of
+   leakage is cancelled by only 13 to 18 dB. At other phases it is cancelled by 23 to
+   45 dB.
 
 .. figure:: trim_curve.png
 

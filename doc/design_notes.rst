@@ -223,6 +223,21 @@ Model gain 1.2 dB above the transistors
    which takes current from the switch into R_CG and C_eq. With that term the model
    is 0.50 dB (tt), 0.23 dB (ss) and 0.88 dB (ff) above the transistors.
 
+AC trim out of range at LO 1 GHz
+   The first band sweep of ``make plots`` let the nf bench's AC search find a code at each
+   LO. At 1 GHz the CG path was too weak even at code 15, with 0.65 dB left, because the
+   RFIN capacitance and C_eq take more of the CG current there. A part is trimmed once, at
+   LO 500 MHz, so the sweep now keeps the 500 MHz code at every LO (``nf.TRIM_CODE``).
+
+Canceller range against the leakage's phase
+   The leakage phase sweep of ``make plots`` (AC at RFIN, tt, -20 dBm, code solved and
+   refined at each phase) gives 23 to 45 dB of rejection at most phases, but 13 to 18 dB
+   from 240 to 285 degrees, where the Q axis reaches its full scale of 31 units. The
+   axes are not orthogonal and their gains differ between the two signs, so -20 dBm needs
+   more than full scale in that sector. The specification's leakage row is judged at
+   phase 0 (35.6 dB in transient at tt), so nothing was changed. A wider Q axis, or a
+   sixth bit, would cover every phase.
+
 Negative load capacitance at ff
    The CS drain load fitted as R parallel C came out with -0.20 pF at ff, because the DC
    block and the cascode make that load slightly inductive at 525 MHz, and the model's
