@@ -314,10 +314,11 @@ temperature, the model's figure beside it (M, sim 01d577d).
      - 7.01
      - 6.67 (85 C)
 
-The model reads 0.23 to 0.34 dB below the nf bench, because it counts the sources of
-equation (9) of "Low-Noise Active Cancellation of Transmitter Leakage and Transmitter Noise
-in Broadband Wireless Receivers for FDD/Co-Existence" (Section III-B), the loads, the switches, the DC return sink and
-the canceller, but not the bias networks, the cascode or the gate resistances.
+The model reads 0.23 to 0.34 dB below the nf bench. It counts the sources of equation (9)
+of "Low-Noise Active Cancellation of Transmitter Leakage and Transmitter Noise in
+Broadband Wireless Receivers for FDD/Co-Existence" (Section III-B), the loads, the
+switches, the DC return sink and the canceller, but not the bias networks, the cascode
+or the gate resistances.
 
 After the antenna, the largest shares of the noise at 525 MHz are the canceller at its
 test code (0.69 to 0.77 of the antenna's noise), the CS device, the TIAs (0.44 to 0.68)

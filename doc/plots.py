@@ -342,10 +342,10 @@ def gain_nf(env, folder):
     lower.plot(points[:, 0] / 1e9, points[:, 3], "s", color="C1", markersize=5, label="nf bench")
     lower.set_ylabel("NF (dB)", fontsize=9)
     lower.set_xlabel("LO frequency (GHz), RF 25 MHz above", fontsize=9)
-    for axes in (upper, lower):
+    for axes, corner in ((upper, "lower left"), (lower, "upper left")):
         axes.grid(True, linewidth=0.4, alpha=0.6)
         axes.tick_params(labelsize=8)
-        axes.legend(fontsize=7, loc="lower left")
+        axes.legend(fontsize=7, loc=corner)
     save(fig, env, "gain_nf", f"lines: model; points: transistors (gain), .noise folded by the model (NF); "
                               f"TRIM {trimmed} from 500 MHz")
     print("gain_nf: " + ", ".join(f"{f / 1e9:.1f} GHz {g:.2f} dB and {n:.2f} dB" for f, g, _, n, _ in rows))
