@@ -338,6 +338,19 @@ Wireless Receivers for FDD/Co-Existence", Section III-C). The effective out-of-b
 follows from equation (13) of the same paper. It is -1.3 to +9.96 dBm over the corners,
 against the stretch goal of +10 dBm.
 
+Across the band
+---------------
+
+The rows above are judged at LO 500 MHz. A part is trimmed once, at 500 MHz, and runs
+at every LO with that code. At tt and 27 C with code 8 the receiver transient gives
+24.79 dB (LO 0.4 GHz), 24.63 dB (0.5 GHz) and 23.56 dB (1.0 GHz), and the nf bench
+gives 6.07, 6.19 and 7.01 dB (E and E+M, ``make plots`` on commit ef60ade). The noise
+figure rises toward 1 GHz because the RFIN capacitance and C_eq move the CG-to-CS weight
+away from the 500 MHz trim, so the CG device's noise is cancelled less. At 1 GHz it is
+0.01 dB over 7 dB at 27 C, and the hot corners were not run there. The model, with its
+500 MHz parameters, stays 0.3 to 0.6 dB above the transistors on gain and 0.25 to
+0.27 dB below the nf bench on noise figure at the three points.
+
 Curves
 ------
 
@@ -356,8 +369,8 @@ Curves
    Leakage rejection at RFIN against the leakage's phase relative to the replica, with
    the code solved and refined at each phase from AC at 600 MHz (E, ``make plots``). The
    specification's row is judged at phase 0 on the leak bench's baseband transient, not on
-   this AC figure. From 240 to 285 degrees the Q axis reaches full scale and -20 dBm of
-   leakage is cancelled by only 13 to 18 dB. At other phases it is cancelled by 23 to
+   this AC figure. From 240 to 270 degrees the Q axis is at full scale and -20 dBm of
+   leakage is cancelled by only 13.4 to 17.7 dB. At other phases it is cancelled by 22 to
    45 dB.
 
 .. figure:: trim_curve.png

@@ -231,8 +231,8 @@ AC trim out of range at LO 1 GHz
 
 Canceller range against the leakage's phase
    The leakage phase sweep of ``make plots`` (AC at RFIN, tt, -20 dBm, code solved and
-   refined at each phase) gives 23 to 45 dB of rejection at most phases, but 13 to 18 dB
-   from 240 to 285 degrees, where the Q axis reaches its full scale of 31 units. The
+   refined at each phase) gives 22 to 45 dB of rejection at most phases, but 13.4 to
+   17.7 dB from 240 to 270 degrees, where the Q axis is at its full scale of 31 units. The
    axes are not orthogonal and their gains differ between the two signs, so -20 dBm needs
    more than full scale in that sector. The specification's leakage row is judged at
    phase 0 (35.6 dB in transient at tt), so nothing was changed. A wider Q axis, or a

@@ -59,8 +59,16 @@ The noise figure meets 7 dB at -40 and 27 C at every corner and at 85 C at tt, a
 misses it at 85 C at ss and ff after the three attempts recorded in
 `doc/design_notes.rst`. The model's own figure is 5.93 dB (tt, 27 C), 5.19 dB (ss,
 -40 C) and 6.67 dB (ff, 85 C), 0.23 to 0.34 dB below the nf bench at the same points,
-because it leaves out the bias networks, the cascode and the gate resistances. The
-project adds rows of its own:
+because it leaves out the bias networks, the cascode and the gate resistances.
+
+Two limits of the design lie outside the locked rows, and both stand in
+`signoff/pending`. With the 500 MHz trim code the noise figure reaches 7.01 dB at LO
+1.0 GHz at tt and 27 C. And over the leakage's phase the canceller's Q axis runs out
+between 240 and 270 degrees, where -20 dBm of leakage is cancelled by only 13.4 to
+17.7 dB at RFIN (AC, tt), against 22 to 45 dB at other phases. Both come from
+`make plots` and are in `doc/datasheet.rst`.
+
+The project adds rows of its own:
 
 | Row | Limit | tt | ss | ff | Worst at | Status |
 |---|---|---|---|---|---|---|
@@ -124,7 +132,7 @@ under `$PDK_ROOT`), two commands do all the set-up and run the work:
 
 `make layout` draws the LNTA core into `build/gds/lnta_core.gds` and its picture into
 `doc/lnta_core.png`. `make plots` runs the datasheet's sweeps at tt and draws its plots
-into `doc/` (about 35 CPU minutes). `bash .ci/run` is what CI runs: the packages,
+into `doc/` (about 40 CPU minutes). `bash .ci/run` is what CI runs: the packages,
 `make test`, `make layout`, `signoff run` on each configuration in `signoff/`, and the
 pending list. `make signoff` runs the sign-off of the receiver alone. From PyPI the
 project takes pytest, gdstk and matplotlib (`requirements.txt`); NumPy comes with the
