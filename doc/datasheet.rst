@@ -92,11 +92,9 @@ says how each figure was made:
 - M: the model of gain and noise (``peplex/model.py``), with its parameters taken from
   block simulations at the same corner.
 
-The runs are:
-
-- CI f740abc: ``bash .ci/run`` on commit f740abc, a clean clone with an empty HOME.
-- sim 01d577d: ``signoff sim signoff/peplex.toml BENCH --corner C --samples 0`` on
-  commit 01d577d, one run a corner.
+Every figure in the tables comes from CI d4a4420, the run of ``bash .ci/run`` on commit
+d4a4420 on a clean clone with an empty HOME. The curves come from ``make plots``, and
+each names its commit.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -113,10 +111,10 @@ The runs are:
    * - Conversion gain, -60 dBm to the I output
      - at least 20 dB
      - 24.62
-     - 25.10
+     - 25.08
      - 23.51
      - E
-     - CI f740abc
+     - CI d4a4420
      - met
    * - S11, worst over 0.4 to 1.0 GHz
      - at most -7 dB
@@ -124,7 +122,7 @@ The runs are:
      - -9.41
      - -9.30
      - E
-     - CI f740abc
+     - CI d4a4420
      - met
    * - DSB noise figure
      - at most 7 dB
@@ -132,7 +130,7 @@ The runs are:
      - 7.07
      - 7.01
      - E+M
-     - sim 01d577d
+     - CI d4a4420
      - unmet at ss and ff, 85 C
    * - CG-noise rejection after trim
      - at least 15 dB
@@ -140,7 +138,7 @@ The runs are:
      - 36.2
      - 25.5
      - E
-     - CI f740abc
+     - CI d4a4420
      - met
    * - CG-noise rejection, five mismatch samples at tt
      - at least 15 dB
@@ -148,7 +146,7 @@ The runs are:
      -
      -
      - E
-     - CI f740abc
+     - CI d4a4420
      - met
    * - Leakage rejection, canceller on against off
      - at least 20 dB
@@ -156,7 +154,7 @@ The runs are:
      - 33.3
      - 30.5
      - E
-     - CI f740abc
+     - CI d4a4420
      - met
    * - Power, canceller on
      - at most 55 mW
@@ -164,7 +162,7 @@ The runs are:
      -
      -
      - E
-     - CI f740abc
+     - CI d4a4420
      - met (judged at tt)
    * - Tone gain with the leakage cancelled
      - at least 20 dB
@@ -172,7 +170,7 @@ The runs are:
      - 25.08
      - 23.50
      - E
-     - CI f740abc
+     - CI d4a4420
      - met
    * - TIA differential phase margin
      - at least 45 deg
@@ -180,7 +178,7 @@ The runs are:
      - 75.1
      - 76.0
      - E
-     - CI f740abc
+     - CI d4a4420
      - met
    * - TIA common-mode phase margin
      - at least 45 deg
@@ -188,7 +186,7 @@ The runs are:
      - 76.1
      - 74.4
      - E
-     - CI f740abc
+     - CI d4a4420
      - met
    * - Bias start-up time
      - at most 10 us
@@ -196,7 +194,7 @@ The runs are:
      - 1.16
      - 0.47
      - E
-     - CI f740abc
+     - CI d4a4420
      - met
    * - Bias start-up level, final over intended current
      - 0.95 to 1.05
@@ -204,7 +202,7 @@ The runs are:
      - 1.00
      - 1.00
      - E
-     - CI f740abc
+     - CI d4a4420
      - met
    * - Model against transistors, conversion gain
      - at most 1 dB
@@ -212,7 +210,7 @@ The runs are:
      - 0.23
      - 0.88
      - M, E
-     - sim 01d577d
+     - CI d4a4420
      - met
    * - Effective out-of-band IIP3 under cancellation (stretch)
      - at least +10 dBm
@@ -220,7 +218,7 @@ The runs are:
      - -1.3
      - +9.96
      - M
-     - sim 01d577d
+     - CI d4a4420
      - unmet, gates nothing
    * - Canceller noise-figure penalty (stretch)
      - at most 1 dB
@@ -228,7 +226,7 @@ The runs are:
      - 0.89
      - 1.12
      - M
-     - sim 01d577d
+     - CI d4a4420
      - unmet at ff, gates nothing
    * - S11 of the LNTA alone, core drawn (lnta_core)
      - at most -7 dB
@@ -236,10 +234,10 @@ The runs are:
      - -9.41
      - -9.30
      - E
-     - CI f740abc
+     - CI d4a4420
      - met
 
-The project adds rows of its own, all met in CI f740abc:
+The project adds rows of its own, all met in CI d4a4420:
 
 .. list-table:: Project rows
    :header-rows: 1
@@ -286,8 +284,8 @@ Noise figure
 ------------
 
 The noise figure misses 7 dB at 85 C at the ss and ff corners and meets it everywhere
-else. The table gives every point (E+M, sim 01d577d) and, at each corner's own
-temperature, the model's figure beside it (M, sim 01d577d).
+else. The table gives every point (E+M) and, at each corner's own temperature, the
+model's figure beside it (M), all from CI d4a4420.
 
 .. list-table::
    :header-rows: 1

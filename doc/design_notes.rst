@@ -301,7 +301,10 @@ Sign-off CPU time
    transient. To make room, rx now reads after 20 ns as the trim reads do (24.617 dB at
    tt against 24.62 dB after 40 ns), cgnr no longer repeats its rejection at TRIM 0 and
    15 at ss (4.5 CPU minutes in that run), and nf solves its code in its own LNTA deck
-   instead of a whole-receiver session, 0.2 CPU minutes less a run.
+   instead of a whole-receiver session, 0.2 CPU minutes less a run. The CI run of d4a4420
+   still took 134.4 CPU minutes for the receiver, because every bench ran slower on that
+   day (cgnr 8.4 CPU minutes a run against 5.9 in the run of f740abc, the bench
+   unchanged), so the budget is missed and stands in the pending list.
 
 Benches on the extracted core
    Once the core ran as extracted, rx stopped with "no such device" on

@@ -23,21 +23,19 @@ bias: beta multiplier + start-up --> every block; TRIM[3:0] --> CG TIA R_F and C
 
 ## Results
 
-Most figures come from the CI run of commit f740abc on 2026-12-20 (`bash .ci/run` on a
-clean clone with an empty HOME), where `signoff run signoff/peplex.toml` ended SIGNOFF
-OPEN and `signoff run signoff/lnta_core.toml` ended SIGNOFF PASS. The noise figure and
-the model's rows come from `signoff sim signoff/peplex.toml BENCH --corner C --samples 0`
-on commit 01d577d, because the nf bench now refines its test code and the model bench is
-new. Every transistor figure comes from ngspice with the LNTA core extracted from its
-layout (capacitance only) and the other blocks on their schematics with estimated wire
-loads. The noise figure is an estimate from .noise folded over the 4-phase mixer's
-harmonics by the model. Each column gives the worst value at that corner, over its
-temperatures where the row names them, and over the five mismatch samples for the
-mismatch row. `doc/datasheet.rst` has the same figures with their runs, and the curves.
+Figures from the CI run of commit d4a4420 on 2026-12-20 (`bash .ci/run` on a clean
+clone with an empty HOME), where `signoff run signoff/peplex.toml` ended SIGNOFF OPEN and
+`signoff run signoff/lnta_core.toml` ended SIGNOFF PASS. Every transistor figure comes
+from ngspice with the LNTA core extracted from its layout (capacitance only) and the
+other blocks on their schematics with estimated wire loads. The noise figure is an
+estimate from .noise folded over the 4-phase mixer's harmonics by the model, and the
+model's rows come from the model bench. Each column gives the worst value at that
+corner, over its temperatures where the row names them, and over the five mismatch
+samples for the mismatch row. `doc/datasheet.rst` has the same figures and the curves.
 
 | Row | Limit | tt | ss | ff | Worst at | Status |
 |---|---|---|---|---|---|---|
-| gain, conversion gain to the I output | at least 20 dB | 24.62 | 25.10 | 23.51 | ff | met |
+| gain, conversion gain to the I output | at least 20 dB | 24.62 | 25.08 | 23.51 | ff | met |
 | s11, worst from 0.4 to 1.0 GHz | at most -7 dB | -9.60 | -9.41 | -9.30 | ff | met |
 | nf, DSB noise figure at -40, 27 and 85 C | at most 7 dB | 6.93 | 7.07 | 7.01 | ss, 85 C | unmet, pending |
 | cg_rejection, CG-noise rejection after trim | at least 15 dB | 29.5 | 36.2 | 25.5 | ff | met |
@@ -80,13 +78,14 @@ The project adds rows of its own:
 | canceller_code_settling, CG current within 1% after a 16-unit bit toggles | at most 1 us | 0.178 | 0.229 | 0.182 | ss | met |
 
 The drawn core is 64.7 by 50.2 um (3244 um2). Three faults are planted, each a patch
-that the sign-off applies to a copy. In CI f740abc the TIA's Miller capacitors drawn a
-tenth as wide took the common-mode margin to 17.0 degrees, and the CG device drawn
-without its deep n-well shorted RFIN to the substrate, which LVS refused. The third, the
-DC return sink's source wired to VSS, shorts its degeneration. Run on its own at tt on
-commit 0236d69, it took S11 to -3.3 dB, and it moved the model: NF from 5.93 to
-11.9 dB and model gain from 25.1 to 18.7 dB, against 16.8 dB from the receiver
-transient. Peplex has no logic, so it has no RTL, no OpenROAD flow and no logic fault.
+that the sign-off applies to a copy, and CI d4a4420 caught all three. The TIA's Miller
+capacitors drawn a tenth as wide took the common-mode margin to 17.0 degrees. The CG
+device drawn without its deep n-well shorted RFIN to the substrate, which LVS refused.
+The DC return sink's source wired to VSS, which shorts its degeneration, took S11 to
+-3.1 to -3.5 dB. That fault also moves the model. Run on its own at tt on the code of
+commit 0236d69, it took the model's NF from 5.93 to 11.9 dB and its gain from 25.1 to
+18.7 dB, against 16.8 dB from the receiver transient. Peplex has no logic, so it has no
+RTL, no OpenROAD flow and no logic fault.
 
 ## Sign-off
 
@@ -96,23 +95,29 @@ line reads SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN at
 and every row that is not met, and every part not built yet, stands in `signoff/pending`
 with its reason, which CI prints.
 
-CI f740abc took 1481 s of wall time and 92.3 CPU minutes on an 8-thread machine, four
-simulations at a time (`-j 4`). The table gives each bench's CPU minutes in that run,
-and for the benches changed since, in the runs of commit 01d577d (three at a time).
+CI d4a4420 took 2137 s of wall time for `signoff run signoff/peplex.toml` and 23 s for
+`signoff run signoff/lnta_core.toml` on an 8-thread machine, four simulations at a time
+(`-j 4`). They used 134.4 and 1.0 CPU minutes, against the 100 that keep the whole run
+inside 120 minutes on a 2-core machine, so the CPU budget is missed and stands in
+`signoff/pending`. The same benches ran slower that day than in the CI run of f740abc
+(92.3 CPU minutes): a cgnr run cost 8.4 CPU minutes against 5.9 with the bench
+unchanged. The model bench adds 7.5, and the changes made to pay for it (rx reads
+after 20 ns, cgnr's two extra transients at ss dropped, nf's code solve in its own deck)
+saved about 5 in that earlier run's terms.
 
 | Bench | Kind | What it runs | Runs | CPU minutes |
 |---|---|---|---|---|
-| rx | command | code solve from AC at RFIN, operating point, one 60 ns receiver transient with the -60 dBm tone | 3 | 5.9 (40 ns of settling then) |
-| s11 | deck | AC from 0.4 to 1.0 GHz, pad, canceller at full scale, each mixer with one phase on | 3 | 0.4 |
-| nf | command | code solve and refinement in the LNTA deck, .noise of the LNTA and canceller at RF harmonics and of the TIAs, folded by the model | 9 | 6.8 (01d577d) |
-| cgnr | command | production trim through the simulated tester, then one transient with the two current tones | 8 | 47.5, of which about 3 for two transients at ss no longer run |
-| leak | command | leakage alone, both axes, solve, refinement, the duplex run, and the one-cell canceller deck | 3 | 20.2 |
-| stab | deck | loop gains of the CG TIA at TRIM 0 and 15 and of the CS TIA behind the LNTA and the mixers, differential and common mode | 6 | 2.4 |
-| start | deck | supply ramps of 1 us and 1 ms with the bias, one CG and one CS TIA | 6 | 4.3 |
-| enable | command | CEN and then the 16-unit bits stepped at the test code with the LO static, 10 us | 3 | 1.1 |
-| model | command | the model's block simulations (LNTA deck, TIA deck, power sweeps) and one 60 ns receiver transient | 3 | 7.0 (01d577d) |
-| faults | deck | stab on the Miller-width patch, s11 on the sink patch | 6 and 3 | 1.8 and about 0.4 |
-| lnta_s11 | deck | `benches/s11.sp` in the lnta_core configuration, after its DRC, LVS and extraction | 3 | 0.9 in all |
+| rx | command | code solve from AC at RFIN, operating point, one 60 ns receiver transient with the -60 dBm tone | 3 | 8.2 |
+| s11 | deck | AC from 0.4 to 1.0 GHz, pad, canceller at full scale, each mixer with one phase on | 3 | 0.5 |
+| nf | command | code solve and refinement in the LNTA deck, .noise of the LNTA and canceller at RF harmonics and of the TIAs, folded by the model | 9 | 8.5 |
+| cgnr | command | production trim through the simulated tester, then one transient with the two current tones | 8 | 67.6 |
+| leak | command | leakage alone, both axes, solve, refinement, the duplex run, and the one-cell canceller deck | 3 | 26.2 |
+| stab | deck | loop gains of the CG TIA at TRIM 0 and 15 and of the CS TIA behind the LNTA and the mixers, differential and common mode | 6 | 3.7 |
+| start | deck | supply ramps of 1 us and 1 ms with the bias, one CG and one CS TIA | 6 | 5.8 |
+| enable | command | CEN and then the 16-unit bits stepped at the test code with the LO static, 10 us | 3 | 1.9 |
+| model | command | the model's block simulations (LNTA deck, TIA deck, power sweeps) and one 60 ns receiver transient | 3 | 7.5 |
+| faults | deck | stab on the Miller-width patch, s11 on the sink patch | 6 and 3 | 6.1 in all |
+| lnta_s11 | deck | `benches/s11.sp` in the lnta_core configuration, after its DRC, LVS and extraction | 3 | 1.0 in all |
 
 The command benches print their own CPU minutes, simulators included. A deck's figure is
 the span of its run folder's files, each run being one ngspice thread. The 8 runs of
