@@ -304,7 +304,9 @@ Sign-off CPU time
    instead of a whole-receiver session, 0.2 CPU minutes less a run. The CI run of d4a4420
    still took 134.4 CPU minutes for the receiver, because every bench ran slower on that
    day (cgnr 8.4 CPU minutes a run against 5.9 in the run of f740abc, the bench
-   unchanged), so the budget is missed and stands in the pending list.
+   unchanged), so the budget is missed and stands in the pending list. Run alone on that
+   machine after CI, rx at tt took 2.5 CPU minutes with its 60 ns transient, against
+   2.2 minutes with 80 ns before.
 
 Benches on the extracted core
    Once the core ran as extracted, rx stopped with "no such device" on
