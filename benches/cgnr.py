@@ -26,21 +26,27 @@ def rejection(session, code):
     return db(from_input / from_cg)
 
 
-def main():
-    env = fe.environment()
-    workdir = fe.Path(env["dir"])
+def deck(env):
+    """The receiver with the test tone on and the canceller off, as on the tester."""
     # current tones: across the CG device and into RFIN
     extra = "\n".join([
         f"icg xdut.xlnta.dcg rfin dc 0 sin(0 {{a_cg}} {fe.F_LO + IF_CG:g} 0 0 0)",
         f"iin 0 rfin dc 0 sin(0 {{a_in}} {fe.F_LO + IF_INPUT:g} 0 0 0)",
         ".param a_cg=0 a_in=0",
     ])
-    params = {"a_rf": TEST_TONE, "p_cen": 0}
-    deck = fe.receiver(env, "cgnr trim and rejection", params, extra=extra)
-    with Session(deck, workdir, name="cgnr") as session:
-        tester = SpiceTester(session, [f"p_{pin}" for pin in fe.TRIM_PINS], fe.F_IF, fe.SIGNAL_SETTLE, fe.SHORT_WINDOW,
-                             ("tcgp", "tcgn"), ("tcsp", "tcsn"), fe.STEP)
-        result = trim(tester)
+    return fe.receiver(env, "cgnr trim and rejection", {"a_rf": TEST_TONE, "p_cen": 0}, extra=extra)
+
+
+def simulated_tester(session):
+    return SpiceTester(session, [f"p_{pin}" for pin in fe.TRIM_PINS], fe.F_IF, fe.SIGNAL_SETTLE, fe.SHORT_WINDOW,
+                       ("tcgp", "tcgn"), ("tcsp", "tcsn"), fe.STEP)
+
+
+def main():
+    env = fe.environment()
+    workdir = fe.Path(env["dir"])
+    with Session(deck(env), workdir, name="cgnr") as session:
+        result = trim(simulated_tester(session))
         fe.emit("trim_code", result.code)
         fe.emit("mismatch_before_db", result.before_db)
         fe.emit("mismatch_after_db", result.after_db)

@@ -218,12 +218,23 @@ def emit_cpu():
     emit("cpu_minutes", seconds / 60)
 
 
-def ac_code(env, workdir, title="code solve from AC at RFIN", refine=False):
-    """Leakage-test code from the canceller's small-signal responses at RFIN, 600 MHz.
+def null_code(rfin, refine=False):
+    """Code that nulls the leakage, from AC readings rfin(code_i, code_q) at RFIN.
 
-    With refine, the residual at the solved code is solved once more with the same axis
-    responses, as the leak bench does at baseband.
+    Returns the code and the leakage at RFIN before and after. With refine, the residual
+    at the solved code is solved once more with the same axis responses, as the leak
+    bench does at baseband.
     """
+    base = rfin(0, 0)
+    units = solve.axis_responses([base], [rfin(16, 0)], [rfin(0, 16)], 16, 16)
+    code = solve.solve([base], *units)
+    if refine:
+        code = solve.refine(code, [rfin(*code)], *units)
+    return code, abs(base), abs(rfin(*code))
+
+
+def ac_code(env, workdir, title="code solve from AC at RFIN", refine=False):
+    """Leakage-test code from the canceller's small-signal responses at RFIN, 600 MHz."""
     deck = receiver(env, title, {"a_leak": LEAK, "a_rep": REPLICA, "p_cen": 1}, lo=False)
     with Session(deck, workdir, name="acsolve") as session:
         def rfin(code_i, code_q):
@@ -234,15 +245,7 @@ def ac_code(env, workdir, title="code solve from AC at RFIN", refine=False):
             if not match:
                 raise BenchError(f"no AC value of v(rfin) in '{out.strip()[:200]}'")
             return complex(float(match.group(1)), float(match.group(2)))
-        base = rfin(0, 0)
-        with_i = rfin(16, 0)
-        with_q = rfin(0, 16)
-        units = solve.axis_responses([base], [with_i], [with_q], 16, 16)
-        code = solve.solve([base], *units)
-        if refine:
-            code = solve.refine(code, [rfin(*code)], *units)
-        residual = rfin(*code)
-    return code, abs(base), abs(residual)
+        return null_code(rfin, refine)
 
 
 def test_code(env, workdir):

@@ -85,21 +85,19 @@ def lnta_block(env, workdir):
         # each drain's load and switch, from a current into the mixer's RF node: the switch
         # carries v/Z_switch, and by reciprocity a drain current reaches the switch in the
         # ratio v(drain) / Z_switch
-        sources, splits = {}, {}
-        for path, mixer in (("cg", "mg"), ("cs", "ms")):
-            fe.set_params(session, {"a_src": 0, "a_zcg": int(path == "cg"), "a_zcs": int(path == "cs")})
-            v_out, v_drain, i_switch = ac(session, f, [f"v(out{path})", f"v(xlnta.d{path})", f"i(vm{mixer}ip)"])
+        readings = nf.mixer_readings(session)
+        sources = nf.mixer_sources(readings)
+        splits = {}
+        for path, (v_out, v_drain, i_switch) in readings.items():
             r_switch = abs(v_out / i_switch)
             share = v_drain * i_switch / v_out
             z_load = share * r_switch / (1 - share)
             values[f"r_switch_{path}"] = r_switch
             values[f"r_{path}"] = 1 / (1 / z_load).real
             values[f"c_{path}"] = (1 / z_load).imag / omega
-            sources[path] = mixer_source(v_out, i_switch)
             splits[path] = share
-            print(f"{path}: switch {r_switch:.1f} ohm, load {abs(z_load):.1f} ohm "
-                  f"at {math.degrees(cmath.phase(z_load)):.0f} deg, split {abs(share):.3f}")
-        fe.set_params(session, {"a_src": 1, "a_zcg": 0, "a_zcs": 0})
+            print(f"{path}: load {abs(z_load):.1f} ohm at {math.degrees(cmath.phase(z_load)):.0f} deg, "
+                  f"split {abs(share):.3f}")
 
         # noise currents: at RFIN for the CG device, the canceller and the rest, and at the CS
         # mixer's switch for the CS device
@@ -110,9 +108,11 @@ def lnta_block(env, workdir):
         if device_cg <= 0 or canceller <= 0:
             raise fe.BenchError("no noise listed at RFIN for the CG device or the canceller")
         shunt = sum(at_rfin.values()) - at_rfin.get("rsrc", 0.0) - device_cg - canceller
+        if shunt <= 0:
+            raise fe.BenchError("no noise listed at RFIN for the DC return sink and the other shunts")
         values["gamma_cg"] = device_cg / node / (kt4 * values["g_cg"])
         values["i_canceller"] = canceller / node
-        values["i_shunt"] = max(shunt, 0.0) / node
+        values["i_shunt"] = shunt / node
         fe.set_params(session, {"g_cg": 0, "g_cs": -1})
         at_cs = noise_at(session, "v(comb)", f, core)
         if at_cs.get("xlnta.xcore.xcs", 0.0) <= 0:
@@ -157,9 +157,14 @@ def coefficients(values, levels):
 
 
 def loads_only(values):
-    """A Parameters with the load and switch figures found so far, for the splits alone."""
+    """A Parameters with the loads and switches found so far, for the splits alone.
+
+    The LNTA deck holds the mixers' baseband on ideal sources, so the switches show no TIA
+    input; the other figures are not used by a split.
+    """
     filled = dict.fromkeys((field.name for field in fields(model.Parameters)), 1.0)
     filled.update({key: value for key, value in values.items() if key in filled})
+    filled.update(z_in_cg=0.0, z_in_cs=0.0)
     return model.Parameters.from_dict(filled)
 
 
@@ -173,11 +178,13 @@ def transistor_gain(env, workdir, code, trim_code):
     return db(abs(fe.tones(time, waves, fe.IQ[:1], fe.F_IF, *window)[0]) / (fe.TONE / 2))
 
 
-def main():
+def main(trim_code=None):
+    """The model against the transistors; a given trim code (a part trimmed at another LO)
+    skips the search."""
     env = fe.environment()
     workdir = fe.Path(env["dir"])
     code, values, sources, currents = lnta_block(env, workdir)
-    trim_code, gains, baseband, _, inputs = nf.baseband(env, workdir, sources, currents)
+    trim_code, gains, baseband, _, inputs = nf.baseband(env, workdir, sources, currents, trim_code)
     for path, impedance in inputs.items():
         print(f"{path} TIA input {abs(impedance):.1f} ohm at {math.degrees(cmath.phase(impedance)):.0f} deg")
     values.update({

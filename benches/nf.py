@@ -24,8 +24,6 @@ SUFFIXES = (".id", ".1overf", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd",
 BASEBAND_BLOCKS = ("xtcgi.", "xtcgq.", "xtcsi.", "xtcsq.", "xcomb.", "xbias.")
 TIAS = ("xtcgi", "xtcgq", "xtcsi", "xtcsq")
 LISTED = 5
-# a part is trimmed once, at LO 500 MHz; a sweep of the LO sets this to that code
-TRIM_CODE = None
 
 
 def totals(names):
@@ -109,22 +107,18 @@ def lnta_deck(env, code):
 
 def cancel(session):
     """Leakage-test code from AC at RFIN with one refinement, and the leakage left at RFIN."""
-    def rfin(code):
-        fe.set_params(session, fe.code_params(*code))
+    def rfin(code_i, code_q):
+        fe.set_params(session, fe.code_params(code_i, code_q))
         session.command(f"ac lin 1 {fe.F_LEAK:g} {fe.F_LEAK:g}")
         return complex(*fe.read_complex(session, ["v(rfin)"])[0])
 
     fe.set_params(session, {"a_src": fe.LEAK, "a_rep_ac": fe.REPLICA})
-    base = rfin((0, 0))
-    units = solve.axis_responses([base], [rfin((16, 0))], [rfin((0, 16))], 16, 16)
-    first = solve.solve([base], *units)
-    code = solve.refine(first, [rfin(first)], *units)
-    residual = rfin(code)
-    fe.set_params(session, {"a_src": 1, "a_rep_ac": 0})
+    code, base, residual = fe.null_code(rfin, refine=True)
+    fe.set_params(session, dict(fe.code_params(*code), a_src=1, a_rep_ac=0))
     fe.emit("code_i", code[0])
     fe.emit("code_q", code[1])
-    fe.emit("ac_rejection_db", db(abs(base) / abs(residual)))
-    return code, abs(residual)
+    fe.emit("ac_rejection_db", db(base / residual))
+    return code, residual
 
 
 # the TIAs and the combiner, each input behind what the mixer shows it
@@ -176,10 +170,12 @@ def tia_deck(env, sources):
     return "\n".join(lines) + "\n"
 
 
-def baseband(env, workdir, sources, currents):
+def baseband(env, workdir, sources, currents, code=None):
+    """Trim code, transimpedances, noise, tail currents and input impedances of the TIAs.
+
+    Without a code the trim is searched on the LNTA's signal currents.
+    """
     with Session(tia_deck(env, sources), workdir, name="nf_tia") as session:
-        # the trim, on the LNTA's signal currents, unless the code is given
-        code = TRIM_CODE
         if code is None:
             fe.set_params(session, {"a_cg": currents["cg"], "a_cs": currents["cs"]})
             code = trim(AcTester(session)).code
@@ -205,18 +201,25 @@ def baseband(env, workdir, sources, currents):
     return code, gains, own, dict(zip(TIAS, tails)), inputs
 
 
-def mixer_sources(session):
-    """4 (R_switch + |Z_LNTA|) for each path at f_RF, from AC currents into the RF nodes."""
-    sources = {}
+def mixer_readings(session):
+    """v(RF node), v(drain) and switch current for a unit AC current into each mixer's RF node."""
+    readings = {}
     for path, mixer in (("cg", "mg"), ("cs", "ms")):
         fe.set_params(session, {"a_src": 0, "a_zcg": int(path == "cg"), "a_zcs": int(path == "cs")})
         session.command(f"ac lin 1 {fe.F_RF:g} {fe.F_RF:g}")
-        voltage, current = (complex(*value) for value in
-                            fe.read_complex(session, [f"v(out{path})", f"i(vm{mixer}ip)"]))
+        readings[path] = tuple(complex(*value) for value in fe.read_complex(
+            session, [f"v(out{path})", f"v(xlnta.d{path})", f"i(vm{mixer}ip)"]))
+    fe.set_params(session, {"a_src": 1, "a_zcg": 0, "a_zcs": 0})
+    return readings
+
+
+def mixer_sources(readings):
+    """4 (R_switch + |Z_LNTA|) for each path at f_RF."""
+    sources = {}
+    for path, (voltage, _, current) in readings.items():
         sources[path] = mixer_source(voltage, current)
         print(f"{path} mixer: switch {abs(voltage / current):.1f} ohm, "
               f"LNTA side {abs(voltage / (1 - current)):.1f} ohm at f_RF")
-    fe.set_params(session, {"a_src": 1, "a_zcg": 0, "a_zcs": 0})
     return sources
 
 
@@ -235,15 +238,16 @@ def rf_noise(session, gains):
     return densities, parts
 
 
-def main():
+def main(trim_code=None):
+    """The noise figure; a given trim code (a part trimmed at another LO) skips the search."""
     env = fe.environment()
     workdir = fe.Path(env["dir"])
     with Session(lnta_deck(env, (0, 0)), workdir, name="nf_lnta") as session:
         cancel(session)
         session.command(f"ac lin 1 {fe.F_RF:g} {fe.F_RF:g}")
         cg, cs = (abs(complex(*values)) for values in fe.read_complex(session, ["i(vmmgip)", "i(vmmsip)"]))
-        sources = mixer_sources(session)
-        trim_code, gains, tia_parts, tails, _ = baseband(env, workdir, sources, {"cg": cg, "cs": cs})
+        sources = mixer_sources(mixer_readings(session))
+        trim_code, gains, tia_parts, tails, _ = baseband(env, workdir, sources, {"cg": cg, "cs": cs}, trim_code)
         densities, rf_parts = rf_noise(session, gains)
 
     core = core_names(env)

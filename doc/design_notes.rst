@@ -145,8 +145,8 @@ Test code without refinement
    axis. The bench now solves in its own LNTA deck and refines once with the same axis
    responses, as the leak bench does at baseband, which gives 25.5 dB at tt (code -18,
    -4). Nothing in the circuit changed. At 85 C NF is then 6.93 dB (tt), 7.07 dB (ss) and
-   7.01 dB (ff), with canceller shares of 0.74, 0.72 and 0.77 (``signoff sim`` of nf at each corner,
-   on the code of commit 01d577d). The nf row stays unmet at ss and ff.
+   7.01 dB (ff), with canceller shares of 0.74, 0.72 and 0.77 (``signoff sim`` of nf at
+   each corner, on the code of commit 01d577d). The nf row stays unmet at ss and ff.
 
 Canceller
 ---------
@@ -227,7 +227,8 @@ AC trim out of range at LO 1 GHz
    The first band sweep of ``make plots`` let the nf bench's AC search find a code at each
    LO. At 1 GHz the CG path was too weak even at code 15, with 0.65 dB left, because the
    RFIN capacitance and C_eq take more of the CG current there. A part is trimmed once, at
-   LO 500 MHz, so the sweep now keeps the 500 MHz code at every LO (``nf.TRIM_CODE``).
+   LO 500 MHz, so the sweep now passes the 500 MHz code to the model and nf benches at
+   every LO.
 
 Canceller range against the leakage's phase
    The leakage phase sweep of ``make plots`` (AC at RFIN, tt, -20 dBm, code solved and
@@ -235,8 +236,8 @@ Canceller range against the leakage's phase
    17.7 dB from 240 to 270 degrees, where the Q axis is at its full scale of 31 units. The
    axes are not orthogonal and their gains differ between the two signs, so -20 dBm needs
    more than full scale in that sector. The specification's leakage row is judged at
-   phase 0 (35.6 dB in transient at tt), so nothing was changed. A wider Q axis, or a
-   sixth bit, would cover every phase.
+   phase 0 (35.6 dB in transient at tt), so nothing was changed. Covering every phase
+   needs a wider Q axis or a sixth bit, which was not tried.
 
 Negative load capacitance at ff
    The CS drain load fitted as R parallel C came out with -0.20 pF at ff, because the DC

@@ -5,7 +5,6 @@ import io
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -25,9 +24,8 @@ import cgnr  # noqa: E402
 import frontend as fe  # noqa: E402
 import model as model_bench  # noqa: E402
 import nf  # noqa: E402
-from peplex import model, trim  # noqa: E402
+from peplex import model, spice, trim  # noqa: E402
 from peplex.session import Session  # noqa: E402
-from peplex.spicetester import SpiceTester  # noqa: E402
 
 SIZE = (5, 3.5)
 DPI = 100
@@ -124,26 +122,6 @@ def write_data(folder, name, columns, rows):
     np.savetxt(path, np.array(rows, dtype=float), fmt="%.8g", header=" ".join(columns))
 
 
-def batch(deck_text, workdir, name, spiceinit):
-    """One ngspice -b run under signoff's .spiceinit; returns its log.
-
-    spice.run would write the project's own .spiceinit over signoff's, so the run is made here.
-    """
-    workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, workdir / ".spiceinit")
-    (workdir / f"{name}.sp").write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
-    log = workdir / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise PlotError(f"ngspice exited with {done.returncode}; see {log}")
-    for line in log.read_text().splitlines():
-        low = line.lower()
-        if low.startswith("error") or "fatal" in low or "simulation(s) aborted" in low:
-            raise PlotError(f"ngspice reported '{line.strip()}'; see {log}")
-    return log.read_text()
-
-
 def measured(log, name):
     """A .meas result from an ngspice log; the line may go on with 'at= ...'."""
     match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
@@ -162,7 +140,7 @@ def s11(env, folder):
     work = folder / "s11"
     if (work / "curve.txt").exists():
         (work / "curve.txt").unlink()
-    log = batch(deck, work, "s11", env["spiceinit"])
+    log = spice.run(deck, work, "s11", spiceinit=env["spiceinit"].read_text())
     if not (work / "curve.txt").is_file():
         raise PlotError(f"ngspice wrote no {work / 'curve.txt'}")
     data = np.loadtxt(work / "curve.txt", skiprows=1, ndmin=2)
@@ -247,18 +225,12 @@ class Replay(trim.Tester):
 
 # CG over CS mismatch against TRIM
 def trim_curve(env, folder):
-    # the cgnr bench's deck: its two current tones idle, the -40 dBm tone on, canceller off
-    extra = "\n".join([
-        f"icg xdut.xlnta.dcg rfin dc 0 sin(0 {{a_cg}} {fe.F_LO + cgnr.IF_CG:g} 0 0 0)",
-        f"iin 0 rfin dc 0 sin(0 {{a_in}} {fe.F_LO + cgnr.IF_INPUT:g} 0 0 0)",
-        ".param a_cg=0 a_in=0",
-    ])
-    deck = fe.receiver(env, "cgnr trim and rejection", {"a_rf": cgnr.TEST_TONE, "p_cen": 0}, extra=extra)
+    # the cgnr bench's deck and tester: its two current tones idle, the -40 dBm tone on,
+    # canceller off
     codes = range(1 << trim.BITS)
     readings = {}
-    with Session(deck, folder / "trim_curve", name="cgnr") as session:
-        tester = SpiceTester(session, [f"p_{pin}" for pin in fe.TRIM_PINS], fe.F_IF, fe.SIGNAL_SETTLE,
-                             fe.SHORT_WINDOW, ("tcgp", "tcgn"), ("tcsp", "tcsn"), fe.STEP)
+    with Session(cgnr.deck(env), folder / "trim_curve", name="cgnr") as session:
+        tester = cgnr.simulated_tester(session)
         for code in codes:
             tester.set_trim(code)
             readings[code] = tester.read()
@@ -287,11 +259,11 @@ def trim_curve(env, folder):
 
 
 # conversion gain and noise figure across the band
-def printed(function, names):
+def printed(function, trim_code, names):
     """Run a bench's main here and read the named figures from what it prints."""
     buffer = io.StringIO()
     with contextlib.redirect_stdout(buffer):
-        function()
+        function(trim_code)
     text = buffer.getvalue()
     found = {}
     for name in names:
@@ -308,22 +280,23 @@ def gain_nf(env, folder):
     # figures
     rows = []
     parameters = trimmed = None
-    saved = (fe.F_LO, fe.F_RF, os.environ["SIGNOFF_DIR"], nf.TRIM_CODE)
+    saved = (fe.F_LO, fe.F_RF, os.environ["SIGNOFF_DIR"])
     try:
         for f_lo in sorted(LO_POINTS, key=lambda f: f != 500e6):
             fe.F_LO, fe.F_RF = f_lo, f_lo + fe.F_IF
             work = folder / "gain_nf" / f"{f_lo / 1e6:.0f}"
             work.mkdir(parents=True, exist_ok=True)
             os.environ["SIGNOFF_DIR"] = str(work)
-            figures = printed(model_bench.main, ["trim_code", "transistor_gain_db", "model_gain_db", "model_nf_db"])
-            figures.update(printed(nf.main, ["nf_dsb_db"]))
-            rows.append((f_lo, figures["transistor_gain_db"], figures["model_gain_db"], figures["nf_dsb_db"],
-                         figures["model_nf_db"]))
+            figures = printed(model_bench.main, trimmed, ["trim_code", "transistor_gain_db", "model_gain_db",
+                                                          "model_nf_db"])
             if f_lo == 500e6:
                 parameters = model.Parameters.load(work / "model_parameters.json")
-                trimmed = nf.TRIM_CODE = int(figures["trim_code"])
+                trimmed = int(figures["trim_code"])
+            figures.update(printed(nf.main, trimmed, ["nf_dsb_db"]))
+            rows.append((f_lo, figures["transistor_gain_db"], figures["model_gain_db"], figures["nf_dsb_db"],
+                         figures["model_nf_db"]))
     finally:
-        fe.F_LO, fe.F_RF, os.environ["SIGNOFF_DIR"], nf.TRIM_CODE = saved
+        fe.F_LO, fe.F_RF, os.environ["SIGNOFF_DIR"] = saved
     if parameters is None:
         raise PlotError("no model parameters at 500 MHz")
     rows.sort()

@@ -32,14 +32,14 @@ def library_line(process):
     return f".lib {COMBINED} {process}"
 
 
-def run(deck_text, workdir, name="run", timeout=None):
+def run(deck_text, workdir, name="run", timeout=None, spiceinit=SPICEINIT):
     """Write deck_text to workdir/name.sp, run ngspice -b there, return the log text.
 
     A non-zero exit, a missing simulator or an ngspice error line raises SpiceError.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    (workdir / ".spiceinit").write_text(spiceinit)
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
