@@ -87,7 +87,8 @@ SIGNED = {"c_cg", "c_cs", "k2_canceller", "k2_cg", "k3_cg", "k2_cs", "k3_cs", "l
 
 @dataclass(frozen=True)
 class Parameters:
-    """One corner's block figures, SI units; each comes from a block simulation."""
+    """One corner's bench conditions and block figures, SI units; every figure comes from a
+    block simulation at that corner."""
 
     temperature: float      # K
     f_lo: float
