@@ -342,7 +342,7 @@ Across the band
 The rows above are judged at LO 500 MHz. A part is trimmed once, at 500 MHz, and runs
 at every LO with that code. At tt and 27 C with code 8 the receiver transient gives
 24.79 dB (LO 0.4 GHz), 24.63 dB (0.5 GHz) and 23.56 dB (1.0 GHz), and the nf bench
-gives 6.07, 6.19 and 7.01 dB (E and E+M, ``make plots`` on commit ef60ade). The noise
+gives 6.07, 6.19 and 7.01 dB (E and E+M, ``make plots`` on commit 88894f3). The noise
 figure rises toward 1 GHz because the RFIN capacitance and C_eq move the CG-to-CS weight
 away from the 500 MHz trim, so the CG device's noise is cancelled less. At 1 GHz it is
 0.01 dB over 7 dB at 27 C, and the hot corners were not run there. The model, with its
