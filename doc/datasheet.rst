@@ -92,8 +92,8 @@ says how each figure was made:
 - M: the model of gain and noise (``peplex/model.py``), with its parameters taken from
   block simulations at the same corner.
 
-Every figure in the tables comes from CI d4a4420, the run of ``bash .ci/run`` on commit
-d4a4420 on a clean clone with an empty HOME. The curves come from ``make plots``, and
+Every figure in the tables comes from CI 8967b65, the run of ``bash .ci/run`` on commit
+8967b65 on a clean clone with an empty HOME. The curves come from ``make plots``, and
 each names its commit.
 
 .. list-table:: Specification rows
@@ -114,7 +114,7 @@ each names its commit.
      - 25.08
      - 23.51
      - E
-     - CI d4a4420
+     - CI 8967b65
      - met
    * - S11, worst over 0.4 to 1.0 GHz
      - at most -7 dB
@@ -122,7 +122,7 @@ each names its commit.
      - -9.41
      - -9.30
      - E
-     - CI d4a4420
+     - CI 8967b65
      - met
    * - DSB noise figure
      - at most 7 dB
@@ -130,7 +130,7 @@ each names its commit.
      - 7.07
      - 7.01
      - E+M
-     - CI d4a4420
+     - CI 8967b65
      - unmet at ss and ff, 85 C
    * - CG-noise rejection after trim
      - at least 15 dB
@@ -138,7 +138,7 @@ each names its commit.
      - 36.2
      - 25.5
      - E
-     - CI d4a4420
+     - CI 8967b65
      - met
    * - CG-noise rejection, five mismatch samples at tt
      - at least 15 dB
@@ -146,7 +146,7 @@ each names its commit.
      -
      -
      - E
-     - CI d4a4420
+     - CI 8967b65
      - met
    * - Leakage rejection, canceller on against off
      - at least 20 dB
@@ -154,7 +154,7 @@ each names its commit.
      - 33.3
      - 30.5
      - E
-     - CI d4a4420
+     - CI 8967b65
      - met
    * - Power, canceller on
      - at most 55 mW
@@ -162,7 +162,7 @@ each names its commit.
      -
      -
      - E
-     - CI d4a4420
+     - CI 8967b65
      - met (judged at tt)
    * - Tone gain with the leakage cancelled
      - at least 20 dB
@@ -170,7 +170,7 @@ each names its commit.
      - 25.08
      - 23.50
      - E
-     - CI d4a4420
+     - CI 8967b65
      - met
    * - TIA differential phase margin
      - at least 45 deg
@@ -178,7 +178,7 @@ each names its commit.
      - 75.1
      - 76.0
      - E
-     - CI d4a4420
+     - CI 8967b65
      - met
    * - TIA common-mode phase margin
      - at least 45 deg
@@ -186,7 +186,7 @@ each names its commit.
      - 76.1
      - 74.4
      - E
-     - CI d4a4420
+     - CI 8967b65
      - met
    * - Bias start-up time
      - at most 10 us
@@ -194,7 +194,7 @@ each names its commit.
      - 1.16
      - 0.47
      - E
-     - CI d4a4420
+     - CI 8967b65
      - met
    * - Bias start-up level, final over intended current
      - 0.95 to 1.05
@@ -202,7 +202,7 @@ each names its commit.
      - 1.00
      - 1.00
      - E
-     - CI d4a4420
+     - CI 8967b65
      - met
    * - Model against transistors, conversion gain
      - at most 1 dB
@@ -210,7 +210,7 @@ each names its commit.
      - 0.23
      - 0.88
      - M, E
-     - CI d4a4420
+     - CI 8967b65
      - met
    * - Effective out-of-band IIP3 under cancellation (stretch)
      - at least +10 dBm
@@ -218,7 +218,7 @@ each names its commit.
      - -1.3
      - +9.96
      - M
-     - CI d4a4420
+     - CI 8967b65
      - unmet, gates nothing
    * - Canceller noise-figure penalty (stretch)
      - at most 1 dB
@@ -226,7 +226,7 @@ each names its commit.
      - 0.89
      - 1.12
      - M
-     - CI d4a4420
+     - CI 8967b65
      - unmet at ff, gates nothing
    * - S11 of the LNTA alone, core drawn (lnta_core)
      - at most -7 dB
@@ -234,10 +234,10 @@ each names its commit.
      - -9.41
      - -9.30
      - E
-     - CI d4a4420
+     - CI 8967b65
      - met
 
-The project adds rows of its own, all met in CI d4a4420:
+The project adds rows of its own, all met in CI 8967b65:
 
 .. list-table:: Project rows
    :header-rows: 1
@@ -285,7 +285,7 @@ Noise figure
 
 The noise figure misses 7 dB at 85 C at the ss and ff corners and meets it everywhere
 else. The table gives every point (E+M) and, at each corner's own temperature, the
-model's figure beside it (M), all from CI d4a4420.
+model's figure beside it (M), all from CI 8967b65.
 
 .. list-table::
    :header-rows: 1

@@ -307,7 +307,8 @@ Sign-off CPU time
    day (cgnr 8.4 CPU minutes a run against 5.9 in the run of f740abc, the bench
    unchanged), so the budget is missed and stands in the pending list. Run alone on that
    machine after CI, rx at tt took 2.5 CPU minutes with its 60 ns transient, against
-   2.2 minutes with 80 ns before.
+   2.2 minutes with 80 ns before. The CI run of 8967b65, on the same benches after the
+   review's refactoring, took 101.3 CPU minutes for the receiver, with cgnr at 5.8 a run.
 
 Benches on the extracted core
    Once the core ran as extracted, rx stopped with "no such device" on

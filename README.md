@@ -23,7 +23,7 @@ bias: beta multiplier + start-up --> every block; TRIM[3:0] --> CG TIA R_F and C
 
 ## Results
 
-Figures from the CI run of commit d4a4420 on 2026-12-20 (`bash .ci/run` on a clean
+Figures from the CI run of commit 8967b65 on 2026-12-20 (`bash .ci/run` on a clean
 clone with an empty HOME), where `signoff run signoff/peplex.toml` ended SIGNOFF OPEN and
 `signoff run signoff/lnta_core.toml` ended SIGNOFF PASS. Every transistor figure comes
 from ngspice with the LNTA core extracted from its layout (capacitance only) and the
@@ -78,7 +78,7 @@ The project adds rows of its own:
 | canceller_code_settling, CG current within 1% after a 16-unit bit toggles | at most 1 us | 0.178 | 0.229 | 0.182 | ss | met |
 
 The drawn core is 64.7 by 50.2 um (3244 um2). Three faults are planted, each a patch
-that the sign-off applies to a copy, and CI d4a4420 caught all three. The TIA's Miller
+that the sign-off applies to a copy, and CI 8967b65 caught all three. The TIA's Miller
 capacitors drawn a tenth as wide took the common-mode margin to 17.0 degrees. The CG
 device drawn without its deep n-well shorted RFIN to the substrate, which LVS refused.
 The DC return sink's source wired to VSS, which shorts its degeneration, took S11 to
@@ -95,29 +95,29 @@ line reads SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN at
 and every row that is not met, and every part not built yet, stands in `signoff/pending`
 with its reason, which CI prints.
 
-CI d4a4420 took 2137 s of wall time for `signoff run signoff/peplex.toml` and 23 s for
+CI 8967b65 took 1595 s of wall time for `signoff run signoff/peplex.toml` and 15 s for
 `signoff run signoff/lnta_core.toml` on an 8-thread machine, four simulations at a time
-(`-j 4`). They used 134.4 and 1.0 CPU minutes, against the 100 that keep the whole run
-inside 120 minutes on a 2-core machine, so the CPU budget is missed and stands in
-`signoff/pending`. The same benches ran slower that day than in the CI run of f740abc
-(92.3 CPU minutes): a cgnr run cost 8.4 CPU minutes against 5.9 with the bench
-unchanged. The model bench adds 7.5, and the changes made to pay for it (rx reads
-after 20 ns, cgnr's two extra transients at ss dropped, nf's code solve in its own deck)
-saved about 5 in that earlier run's terms.
+(`-j 4`). They used 101.3 and 0.7 CPU minutes, against the 100 that keep the whole run
+inside 120 minutes on a 2-core machine, so the CPU budget is missed by 2 minutes and
+stands in `signoff/pending`. The same benches vary with the machine's load from day to
+day: an hour earlier the CI run of d4a4420 took 134.4 CPU minutes for the receiver, with
+a cgnr run at 8.4 CPU minutes against 5.8 here. The model bench adds 7.7, and the changes
+made to pay for it (rx reads after 20 ns, cgnr's two extra transients at ss dropped,
+nf's code solve in its own deck) saved about 5.
 
 | Bench | Kind | What it runs | Runs | CPU minutes |
 |---|---|---|---|---|
-| rx | command | code solve from AC at RFIN, operating point, one 60 ns receiver transient with the -60 dBm tone | 3 | 8.2 |
-| s11 | deck | AC from 0.4 to 1.0 GHz, pad, canceller at full scale, each mixer with one phase on | 3 | 0.5 |
-| nf | command | code solve and refinement in the LNTA deck, .noise of the LNTA and canceller at RF harmonics and of the TIAs, folded by the model | 9 | 8.5 |
-| cgnr | command | production trim through the simulated tester, then one transient with the two current tones | 8 | 67.6 |
-| leak | command | leakage alone, both axes, solve, refinement, the duplex run, and the one-cell canceller deck | 3 | 26.2 |
-| stab | deck | loop gains of the CG TIA at TRIM 0 and 15 and of the CS TIA behind the LNTA and the mixers, differential and common mode | 6 | 3.7 |
-| start | deck | supply ramps of 1 us and 1 ms with the bias, one CG and one CS TIA | 6 | 5.8 |
+| rx | command | code solve from AC at RFIN, operating point, one 60 ns receiver transient with the -60 dBm tone | 3 | 4.3 |
+| s11 | deck | AC from 0.4 to 1.0 GHz, pad, canceller at full scale, each mixer with one phase on | 3 | 0.2 |
+| nf | command | code solve and refinement in the LNTA deck, .noise of the LNTA and canceller at RF harmonics and of the TIAs, folded by the model | 9 | 5.5 |
+| cgnr | command | production trim through the simulated tester, then one transient with the two current tones | 8 | 46.3 |
+| leak | command | leakage alone, both axes, solve, refinement, the duplex run, and the one-cell canceller deck | 3 | 22.5 |
+| stab | deck | loop gains of the CG TIA at TRIM 0 and 15 and of the CS TIA behind the LNTA and the mixers, differential and common mode | 6 | 2.5 |
+| start | deck | supply ramps of 1 us and 1 ms with the bias, one CG and one CS TIA | 6 | 5.6 |
 | enable | command | CEN and then the 16-unit bits stepped at the test code with the LO static, 10 us | 3 | 1.9 |
-| model | command | the model's block simulations (LNTA deck, TIA deck, power sweeps) and one 60 ns receiver transient | 3 | 7.5 |
-| faults | deck | stab on the Miller-width patch, s11 on the sink patch | 6 and 3 | 6.1 in all |
-| lnta_s11 | deck | `benches/s11.sp` in the lnta_core configuration, after its DRC, LVS and extraction | 3 | 1.0 in all |
+| model | command | the model's block simulations (LNTA deck, TIA deck, power sweeps) and one 60 ns receiver transient | 3 | 7.7 |
+| faults | deck | stab on the Miller-width patch, s11 on the sink patch | 6 and 3 | 6.7 in all |
+| lnta_s11 | deck | `benches/s11.sp` in the lnta_core configuration, after its DRC, LVS and extraction | 3 | 0.7 in all |
 
 The command benches print their own CPU minutes, simulators included. A deck's figure is
 the span of its run folder's files, each run being one ngspice thread. The 8 runs of
