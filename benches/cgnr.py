@@ -2,11 +2,13 @@
 
 A current tone across the CG device (drain to source, where its channel noise flows)
 and an equal current tone into RFIN run together at separate IFs; the rejection is
-the ratio of their I-output amplitudes.  The trim and the measurement run with the
-canceller off (CEN low), as on the tester.
+the ratio of their I-output amplitudes.  The trim and the measurement run as in
+receive, with the canceller on at its leakage-test code and the replica idle, as the
+tester procedure does.
 """
 
 import frontend as fe
+import nf
 from peplex.session import Session
 from peplex.spicetester import SpiceTester
 from peplex.tone import db
@@ -26,15 +28,23 @@ def rejection(session, code):
     return db(from_input / from_cg)
 
 
-def deck(env):
-    """The receiver with the test tone on and the canceller off, as on the tester."""
+def deck(env, code):
+    """The receiver with the test tone on and the canceller at its test code, as on the tester."""
     # current tones: across the CG device and into RFIN
     extra = "\n".join([
         f"icg xdut.xlnta.dcg rfin dc 0 sin(0 {{a_cg}} {fe.F_LO + IF_CG:g} 0 0 0)",
         f"iin 0 rfin dc 0 sin(0 {{a_in}} {fe.F_LO + IF_INPUT:g} 0 0 0)",
         ".param a_cg=0 a_in=0",
     ])
-    return fe.receiver(env, "cgnr trim and rejection", {"a_rf": TEST_TONE, "p_cen": 0}, extra=extra)
+    params = dict(fe.code_params(*code), a_rf=TEST_TONE)
+    return fe.receiver(env, "cgnr trim and rejection", params, extra=extra)
+
+
+def canceller_code(env, workdir):
+    """Leakage-test code at this corner, from AC at RFIN with one refinement."""
+    with Session(nf.lnta_deck(env, (0, 0)), workdir, name="code_lnta") as session:
+        code, _ = nf.cancel(session, emit=False)
+    return code
 
 
 def simulated_tester(session):
@@ -45,7 +55,10 @@ def simulated_tester(session):
 def main():
     env = fe.environment()
     workdir = fe.Path(env["dir"])
-    with Session(deck(env), workdir, name="cgnr") as session:
+    code = canceller_code(env, workdir)
+    fe.emit("code_i", code[0])
+    fe.emit("code_q", code[1])
+    with Session(deck(env, code), workdir, name="cgnr") as session:
         result = trim(simulated_tester(session))
         fe.emit("trim_code", result.code)
         fe.emit("mismatch_before_db", result.before_db)

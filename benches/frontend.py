@@ -277,10 +277,12 @@ def core_instances(env):
         elif inside and words[:1] == [".ends"]:
             break
         elif inside and len(words) > 5 and words[0].startswith("x"):
+            # an extraction with resistance names each piece of a net NET__...
+            terminals = [word.split("__")[0] for word in words[1:5]]
             if "fet" in words[5]:
-                nets = (words[2], *sorted((words[1], words[3])))
+                nets = (terminals[1], *sorted((terminals[0], terminals[2])))
             else:
-                nets = tuple(sorted(words[1:3]))
+                nets = tuple(sorted(terminals[:2]))
             found[f"xlnta.xcore.{words[0]}"] = nets
     return found
 

@@ -4,18 +4,22 @@ Runs, all in one ngspice session: leakage alone with the canceller off, I axis a
 known code, Q axis at a known code, the solved code, and the refined code with the
 -60 dBm tone added.  The leakage lands at 100 MHz on the I and Q outputs.  The two
 known codes take the signs that a small-signal solve at RFIN predicts, because the
-cells' gain differs between the signs of an axis.
+cells' gain differs between the signs of an axis.  The CG-side TIAs run at the code that
+the production trim finds from AC at this corner.
 """
 
 import numpy as np
 
 import frontend as fe
+import nf
 from peplex import solve, spice
 from peplex.session import Session
 from peplex.tone import db
 
 KNOWN = 16
-TRIM = 8
+# 20 ns from the operating point gave the same solved and refined codes as 40 ns at tt, and
+# a first rejection of 30.51 against 30.55 dB
+SETTLE = fe.SIGNAL_SETTLE
 NODES = ["outip", "outin", "outqp", "outqn", "i(vdd)"]
 # second-stage NMOS of one side of the CS-I TIA
 OUTPUT_STAGE = "@m.xdut.xtcsi.xota.xcore.xmno1.msky130_fd_pr__nfet_01v8[id]"
@@ -24,10 +28,10 @@ OUTPUT_STAGE = "@m.xdut.xtcsi.xota.xcore.xmno1.msky130_fd_pr__nfet_01v8[id]"
 def run(session, params, extra=()):
     """One transient; 40 ns hold whole periods of the 100 MHz leakage and the 25 MHz tone."""
     fe.set_params(session, params)
-    stop = fe.SETTLE + fe.SHORT_WINDOW
+    stop = SETTLE + fe.SHORT_WINDOW
     time, waves = fe.transient(session, stop, NODES + list(extra))
-    leakage = fe.tones(time, waves, fe.IQ, fe.F_LEAK_IF, fe.SETTLE, stop)
-    inside = (time >= fe.SETTLE) & (time <= stop)
+    leakage = fe.tones(time, waves, fe.IQ, fe.F_LEAK_IF, SETTLE, stop)
+    inside = (time >= SETTLE) & (time <= stop)
     supply = -np.trapezoid(waves["i(vdd)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
     return time, waves, leakage, supply
 
@@ -39,17 +43,18 @@ def size(response):
 def main():
     env = fe.environment()
     workdir = fe.Path(env["dir"])
-    guess, _, _ = fe.ac_code(env, workdir)
+    guess, trim_code = nf.receive_codes(env, workdir)
+    fe.emit("trim_code", trim_code)
     known_i = -KNOWN if guess[0] < 0 else KNOWN
     known_q = -KNOWN if guess[1] < 0 else KNOWN
     base = {"a_leak": fe.LEAK, "a_rep": fe.REPLICA, "a_rf": 0.0}
-    base.update(fe.trim_params(TRIM))
+    base.update(fe.trim_params(trim_code))
     deck = fe.receiver(env, "leak code solve and duplex run", dict(base, **fe.code_params(0, 0, cen=0)))
     with Session(deck, workdir, name="leak") as session:
         time, waves, off, supply_off = run(session, dict(base, **fe.code_params(0, 0, cen=0)),
                                            extra=[OUTPUT_STAGE])
         # the transient starts from the operating point, so its first point is the bias
-        stage = np.abs(waves[OUTPUT_STAGE][time >= fe.SETTLE]) / abs(waves[OUTPUT_STAGE][0])
+        stage = np.abs(waves[OUTPUT_STAGE][time >= SETTLE]) / abs(waves[OUTPUT_STAGE][0])
         _, _, with_i, _ = run(session, dict(base, **fe.code_params(known_i, 0)))
         _, _, with_q, _ = run(session, dict(base, **fe.code_params(0, known_q)))
         units = solve.axis_responses(off, with_i, with_q, known_i, known_q)
@@ -57,7 +62,7 @@ def main():
         _, _, residual, _ = run(session, dict(base, **fe.code_params(*first)))
         final = solve.refine(first, residual, *units)
         time, waves, leakage, supply = run(session, dict(base, a_rf=fe.TONE, **fe.code_params(*final)))
-        received = fe.tones(time, waves, fe.IQ, fe.F_IF)
+        received = fe.tones(time, waves, fe.IQ, fe.F_IF, SETTLE, SETTLE + fe.SHORT_WINDOW)
 
     # one canceller cell over a replica cycle, at this corner
     margins = spice.figures(spice.run(fe.cell_deck(env, "cell1.sp"), workdir, name="cell1"))

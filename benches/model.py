@@ -73,7 +73,7 @@ def lnta_block(env, workdir):
         values["r_load_cs"] = (env["vdd"] - drain_cs) / abs(cascode["id"])
 
         # input node, CS gate coupling and the signal currents into the mixers
-        v_rfin, v_gate, i_cg, i_cs = ac(session, f, ["v(rfin)", "v(xlnta.csg)", "i(vmmgip)", "i(vmmsip)"])
+        v_rfin, v_gate, i_cg, i_cs = ac(session, f, ["v(rfin)", "v(xlnta.cs_gate)", "i(vmmgip)", "i(vmmsip)"])
         z_in = v_rfin * fe.RS
         admittance = 1 / z_in - 1 / fe.RS
         values["g_input"] = admittance.real

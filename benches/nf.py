@@ -105,7 +105,7 @@ def lnta_deck(env, code):
     return "\n".join(lines) + "\n"
 
 
-def cancel(session):
+def cancel(session, emit=True):
     """Leakage-test code from AC at RFIN with one refinement, and the leakage left at RFIN."""
     def rfin(code_i, code_q):
         fe.set_params(session, fe.code_params(code_i, code_q))
@@ -115,9 +115,10 @@ def cancel(session):
     fe.set_params(session, {"a_src": fe.LEAK, "a_rep_ac": fe.REPLICA})
     code, base, residual = fe.null_code(rfin, refine=True)
     fe.set_params(session, dict(fe.code_params(*code), a_src=1, a_rep_ac=0))
-    fe.emit("code_i", code[0])
-    fe.emit("code_q", code[1])
-    fe.emit("ac_rejection_db", db(base / residual))
+    if emit:
+        fe.emit("code_i", code[0])
+        fe.emit("code_q", code[1])
+        fe.emit("ac_rejection_db", db(base / residual))
     return code, residual
 
 
@@ -170,6 +171,29 @@ def tia_deck(env, sources):
     return "\n".join(lines) + "\n"
 
 
+def search_trim(session, currents):
+    """The production trim's search on AC readings of the TIA deck, fed the LNTA's signal currents."""
+    fe.set_params(session, {"a_cg": currents["cg"], "a_cs": currents["cs"]})
+    return trim(AcTester(session)).code
+
+
+def lnta_currents(session):
+    """Signal currents into the CG and CS mixers at f_RF, and the sources their TIAs see."""
+    session.command(f"ac lin 1 {fe.F_RF:g} {fe.F_RF:g}")
+    cg, cs = (abs(complex(*values)) for values in fe.read_complex(session, ["i(vmmgip)", "i(vmmsip)"]))
+    return {"cg": cg, "cs": cs}, mixer_sources(mixer_readings(session))
+
+
+def receive_codes(env, workdir):
+    """Canceller test code (AC at RFIN, refined) and the trim code that the production trim finds."""
+    with Session(lnta_deck(env, (0, 0)), workdir, name="codes_lnta") as session:
+        code, _ = cancel(session, emit=False)
+        currents, sources = lnta_currents(session)
+    with Session(tia_deck(env, sources), workdir, name="codes_tia") as session:
+        trim_code = search_trim(session, currents)
+    return code, trim_code
+
+
 def baseband(env, workdir, sources, currents, code=None):
     """Trim code, transimpedances, noise, tail currents and input impedances of the TIAs.
 
@@ -177,8 +201,7 @@ def baseband(env, workdir, sources, currents, code=None):
     """
     with Session(tia_deck(env, sources), workdir, name="nf_tia") as session:
         if code is None:
-            fe.set_params(session, {"a_cg": currents["cg"], "a_cs": currents["cs"]})
-            code = trim(AcTester(session)).code
+            code = search_trim(session, currents)
         fe.set_params(session, fe.trim_params(code))
 
         # transimpedances to the I output and input impedances, per unit of differential
@@ -244,10 +267,8 @@ def main(trim_code=None):
     workdir = fe.Path(env["dir"])
     with Session(lnta_deck(env, (0, 0)), workdir, name="nf_lnta") as session:
         cancel(session)
-        session.command(f"ac lin 1 {fe.F_RF:g} {fe.F_RF:g}")
-        cg, cs = (abs(complex(*values)) for values in fe.read_complex(session, ["i(vmmgip)", "i(vmmsip)"]))
-        sources = mixer_sources(mixer_readings(session))
-        trim_code, gains, tia_parts, tails, _ = baseband(env, workdir, sources, {"cg": cg, "cs": cs}, trim_code)
+        currents, sources = lnta_currents(session)
+        trim_code, gains, tia_parts, tails, _ = baseband(env, workdir, sources, currents, trim_code)
         densities, rf_parts = rf_noise(session, gains)
 
     core = core_names(env)

@@ -1,20 +1,23 @@
-"""Receive: -60 dBm at LO + 25 MHz to the differential I output, canceller at its test code."""
+"""Receive: -60 dBm at LO + 25 MHz to the differential I output, canceller at its test code
+and the CG-side TIAs at the code that the production trim finds."""
 
 import frontend as fe
+import nf
 from peplex.session import Session
 from peplex.tone import db
-
-TRIM = 8
 
 
 def main():
     env = fe.environment()
     workdir = fe.Path(env["dir"])
-    code = fe.test_code(env, workdir)
+    code, trim_code = nf.receive_codes(env, workdir)
+    fe.emit("code_i", code[0])
+    fe.emit("code_q", code[1])
+    fe.emit("trim_code", trim_code)
 
     params = {"a_rf": fe.TONE, "a_rep": 0.0}
     params.update(fe.code_params(*code))
-    params.update(fe.trim_params(TRIM))
+    params.update(fe.trim_params(trim_code))
 
     # operating point with LO0 held high, for the headroom figures
     with Session(fe.receiver(env, "rx operating point", params, lo=False), workdir, name="op") as session:

@@ -3,10 +3,17 @@
 * wsw: switch width; V_GS 1.4, V_DS 0.05 -> 48.6 uA/um (tt table), 1.03 kOhm um, so 42 um for 25 ohm
 * and 71 um for 15 ohm
 * wdrv: last driver NMOS width, about 1 um per 10 fF of switch gate (Cgg 1.0 fF/um in the same table row)
-xd0 lo0 g0 vdd vss mixer_driver wdrv={wdrv}
-xd1 lo1 g1 vdd vss mixer_driver wdrv={wdrv}
-xd2 lo2 g2 vdd vss mixer_driver wdrv={wdrv}
-xd3 lo3 g3 vdd vss mixer_driver wdrv={wdrv}
+xd0 lo0 d0 vdd vss mixer_driver wdrv={wdrv}
+xd1 lo1 d1 vdd vss mixer_driver wdrv={wdrv}
+xd2 lo2 d2 vdd vss mixer_driver wdrv={wdrv}
+xd3 lo3 d3 vdd vss mixer_driver wdrv={wdrv}
+
+* gate resistance: fingers of 3 um contacted at both ends, wsw/3 of them, R_sh 48 ohm/sq,
+* so 48 x 3 / (12 x 0.15 x wsw/3) = 240/wsw ohm (5.7 ohm CG side, 3.4 ohm CS side)
+rg0 d0 g0 {240/wsw}
+rg1 d1 g1 {240/wsw}
+rg2 d2 g2 {240/wsw}
+rg3 d3 g3 {240/wsw}
 
 * switches, L 0.15 for the least on-resistance per gate capacitance
 xs0 rf g0 bip vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}

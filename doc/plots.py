@@ -226,10 +226,11 @@ class Replay(trim.Tester):
 # CG over CS mismatch against TRIM
 def trim_curve(env, folder):
     # the cgnr bench's deck and tester: its two current tones idle, the -40 dBm tone on,
-    # canceller off
+    # canceller at its test code
     codes = range(1 << trim.BITS)
     readings = {}
-    with Session(cgnr.deck(env), folder / "trim_curve", name="cgnr") as session:
+    code = cgnr.canceller_code(env, folder / "trim_curve")
+    with Session(cgnr.deck(env, code), folder / "trim_curve", name="cgnr") as session:
         tester = cgnr.simulated_tester(session)
         for code in codes:
             tester.set_trim(code)
@@ -244,7 +245,7 @@ def trim_curve(env, folder):
 
     anchor = int(np.argmin(np.abs(mismatch)))
     ideal = [mismatch[anchor] + 20 * math.log10(trim.bank_gain(code) / trim.bank_gain(anchor)) for code in codes]
-    fig, axes = figure("CG over CS mismatch at the tester, -40 dBm, canceller off")
+    fig, axes = figure("CG over CS mismatch at the tester, -40 dBm, canceller at its test code")
     axes.plot(codes, mismatch, "o-", color="C0", markersize=3.5, linewidth=1.2, label="measured")
     axes.plot(codes, ideal, "--", color="0.4", linewidth=1, label=f"ideal bank through code {anchor}")
     axes.plot(picked, mismatch[picked], "s", color="C3", markersize=7, fillstyle="none",

@@ -22,9 +22,14 @@ and 15.
 Set-up
 ------
 
-The part runs as a receiver with the canceller off, as in the ``cgnr`` testbench. The
-tone source, the LO source and the digitizer must be locked to one reference, so that
-the IF comes out at exactly 25 MHz.
+The part runs as a receiver with the canceller on at its leakage-test code and the
+replica idle, as in the ``cgnr`` testbench. The enabled canceller loads RFIN with its
+output conductance and leaves a little DC there, and both move the CG device's match,
+so the weight is trimmed in the state in which the part receives. The leakage test
+therefore runs before the trim and gives the code. In the testbench the code comes from
+the canceller's AC responses at RFIN with one refinement. The tone source, the LO source
+and the digitizer must be locked to one reference, so that the IF comes out at exactly
+25 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -42,9 +47,9 @@ the IF comes out at exactly 25 MHz.
      - 500 MHz, 25% duty at 0, 90, 180 and 270 degrees, 0 V to VDD, each through 50 ohm
        with 50 ps edges
    * - CEN
-     - Low (canceller off)
+     - High (canceller on)
    * - CIS, CI[4:0], CQS, CQ[4:0]
-     - Low
+     - The part's leakage-test code
    * - TRIM[3:0]
      - Search code from the chip's trim register, TRIM3 the most significant bit
    * - TCGP, TCGN
@@ -90,7 +95,8 @@ The search starts with the top bit and decides one bit per read:
 3. Keep the bit if the mismatch is at or below 0 dB, which means the CG output is no
    larger than the CS output. Otherwise clear it.
 4. Repeat for TRIM2, TRIM1 and TRIM0.
-5. If the last trial was not the final code, write the final code and read once more.
+5. If the last trial was not the final code, write the final code. The search has
+   already read it, except at code 0, which is then read once more.
 
 The result is the highest code whose CG reading does not exceed the CS reading. The
 first read, at code 8, gives the mismatch before trim, and the read at the final code

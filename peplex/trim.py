@@ -111,7 +111,8 @@ def trim(tester, bits=BITS, gain=bank_gain):
 
     Raises TrimRangeError or TrimStepError for a part that the bank cannot balance. Below
     the top code the search has read both the final code and the one above it, so the
-    checks need no extra reads.
+    checks need no extra reads, and the final code is read again only when the search
+    never tried it (code 0).
     """
     code = 0
     steps = []
@@ -125,10 +126,12 @@ def trim(tester, bits=BITS, gain=bank_gain):
             before = error
         if error <= 0:
             code = trial
-    if steps[-1][0] == code:
-        after = steps[-1][1]
-    else:
+    read = dict(steps)
+    if steps[-1][0] != code:
         tester.set_trim(code)
+    if code in read:
+        after = read[code]
+    else:
         after = mismatch_db(tester.read())
         steps.append((code, after))
 

@@ -65,8 +65,14 @@ def test_search_order_and_read_back():
     assert [step[0] for step in trim(balanced).steps] == [8, 4, 6, 7]
     high = ModelTester(1.2)
     result = trim(high)
-    assert [step[0] for step in result.steps] == [8, 4, 2, 3, 2]
+    assert [step[0] for step in result.steps] == [8, 4, 2, 3]
     assert high.code == result.code == 2
+    assert high.reads == 4
+    assert result.after_db == pytest.approx(20 * math.log10(1.2 * (0.75 + 2 / 30)))
+    lowest = ModelTester(1.31)
+    result = trim(lowest)
+    assert [step[0] for step in result.steps] == [8, 4, 2, 1, 0]
+    assert lowest.code == result.code == 0
 
 
 @pytest.mark.parametrize("garble", [(1.0,), (float("nan"), 1.0), (0.0, 1.0), ("x", 1.0), None])
