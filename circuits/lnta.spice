@@ -1,6 +1,16 @@
 * Peplex LNTA: core, bias, RFIN DC return, CS input coupling and output DC blocks
 .subckt lnta rfin outcg outcs ibn vdd vss
-xcore rfin cgg csg casg dcg dcs vdd vss lnta_core
+xcore rfin cg_gate cs_gate cascode_gate dcg dcs vdd vss lnta_core
+
+* gate resistance of the drawn fingers, which neither the kit's models nor the extraction hold
+* R_sh W / (12 L n) for fingers contacted at both ends, R_sh 48 ohm/sq, L 0.15, plus 150 ohm
+* per licon on the gate bars, all in parallel
+* CG, 10 x 8.5 um: 22.7 ohm and 5 ohm for 30 licons
+rgcg cgg cg_gate 27.7
+* CS, 160 x 5 um: 0.83 ohm and 0.28 ohm for 540 licons
+rgcs csg cs_gate 1.11
+* cascode, 64 x 5 um: 2.08 ohm and 0.68 ohm for 220 licons
+rgcas casg cascode_gate 2.76
 
 * CG p-well to deep n-well junction
 * The drawn well (121 um2, 44.5 um of edge) gives 44 fF by the kit's pw2dn at 1.18 V of
