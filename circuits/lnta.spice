@@ -2,15 +2,15 @@
 .subckt lnta rfin outcg outcs ibn vdd vss
 xcore rfin cg_gate cs_gate cascode_gate dcg dcs vdd vss lnta_core
 
-* gate resistance of the drawn fingers, which neither the kit's models nor the extraction hold
-* R_sh W / (12 L n) for fingers contacted at both ends, R_sh 48 ohm/sq, L 0.15, plus 150 ohm
-* per licon on the gate bars, all in parallel
-* CG, 10 x 8.5 um: 22.7 ohm and 5 ohm for 30 licons
-rgcg cgg cg_gate 27.7
-* CS, 160 x 5 um: 0.83 ohm and 0.28 ohm for 540 licons
-rgcs csg cs_gate 1.11
-* cascode, 64 x 5 um: 2.08 ohm and 0.68 ohm for 220 licons
-rgcas casg cascode_gate 2.76
+* gate resistance of the drawn fingers, which neither the kit's models nor the extraction hold:
+* R_sh W / (12 L n) for fingers contacted at both ends (R_sh 48 ohm/sq, L 0.15) and 150 ohm a
+* licon on the gate bars, all in parallel
+* CG, 10 x 8.5 um: 22.7 ohm and 36 licons, 4.2 ohm
+rgcg cgg cg_gate 26.8
+* CS, 160 x 5 um: 0.83 ohm and 380 licons, 0.39 ohm
+rgcs csg cs_gate 1.23
+* cascode, 64 x 5 um: 2.08 ohm and 140 licons, 1.07 ohm
+rgcas casg cascode_gate 3.15
 
 * CG p-well to deep n-well junction
 * The drawn well (121 um2, 44.5 um of edge) gives 44 fF by the kit's pw2dn at 1.18 V of
@@ -66,7 +66,9 @@ xcgd cgg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
 * CS gate replica: 1/80 of the CS device and its cascode at 100 uA; the replica's own cascode
 * holds its drain where the CS drain sits, because L 0.15 makes the current follow V_DS
-xcsr csrepd csrep vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* two fingers of 5 um like the CS device's, whose narrow-width term it must follow (one
+* 10 um finger left the CS device at 6.5 mA)
+xcsr csrepd csrep vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 ad=1.075 as=1.705 pd=5.43 ps=6.182
 xcasr csrep casg csrepd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrb csrep csg vss sky130_fd_pr__res_high_po w=1.41 l=85.6
 * 10.8 pF against the CS device's 0.59 pF passes 0.94 of RFIN to its gate; bottom plate on

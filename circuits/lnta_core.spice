@@ -2,14 +2,19 @@
 .subckt lnta_core rfin cgg csg casg dcg dcs vdd vss
 * CG: gm 20 mS at 2 mA for the 50 ohm match, gm/ID 10 -> 23.6 uA/um at L 0.15, V_DS 0.6 (tt table), so 85 um
 * body on its own source in an isolated p-well, which removes about 0.1 V of body effect from the CG gate
-xcg dcg cgg rfin rfin sky130_fd_pr__nfet_01v8 w=85 l=0.15 nf=10 ad=24.65 as=24.65 pd=171 ps=171
+* ten fingers of 8.5 um, written as the extraction gives them, one instance a finger, because
+* the kit's narrow-width term follows an instance's own width
+xcg dcg cgg rfin rfin sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 m=10 ad=1.8275 as=3.162 pd=8.93 ps=10.94
 
 * CS: gm 106 mS (n = 5.3) at 8 mA, gm/ID 13.3 -> 10.0 uA/um, fT 29 GHz (tt table), so 800 um and
 * Cgg 0.59 pF. Its channel noise, a quarter of it flicker noise even at 525 MHz in the kit's
 * model, was the largest single share of the noise figure at 6 mA.
-xcs ncas csg vss vss sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=50 ad=232 as=232 pd=1601 ps=1601
-* cascode at gm/ID 10 -> 23.6 uA/um, 339 um; 320 um keeps its source pole near 20 GHz
-xcas dcs casg ncas vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=20 ad=92.8 as=92.8 pd=641 ps=641
+* 160 fingers of 5 um in eight rows hold its gate to 0.83 ohm in the fingers and 0.39 ohm
+* in the 380 licons of the gate bars
+xcs ncas csg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=160 ad=1.075 as=1.705 pd=5.43 ps=6.182
+* cascode at gm/ID 10 -> 23.6 uA/um, 339 um; 320 um keeps its source pole near 20 GHz;
+* 64 fingers of 5 um share the CS device's rows
+xcas dcs casg ncas vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=64 ad=1.075 as=1.9375 pd=5.43 ps=7.025
 
 * R_CG 300 ohm: four 1.2 kOhm units (w 5.73: R = 72.8 + 56.6 l) share the 2 mA
 xrcg1 vdd dcg vss sky130_fd_pr__res_high_po w=5.73 l=19.9

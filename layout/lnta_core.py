@@ -10,9 +10,10 @@ GATE_LENGTH = 0.15
 CG_WIDTH = 85.0
 CG_FINGERS = 10
 CS_WIDTH = 800.0
-CS_FINGERS = 50
+CS_FINGERS = 160
 CASCODE_WIDTH = 320.0
-CASCODE_FINGERS = 20
+CASCODE_FINGERS = 64
+ROWS = 4
 LOAD_WIDTH = 5.73
 CG_LOAD_UNITS = 4
 CG_LOAD_LENGTH = 19.9
@@ -53,10 +54,18 @@ CUT = {
 
 # transistor rows (nm)
 SOURCE_DRAIN = 430
+# The source strips that return the CS, cascode and CG currents hold two columns of licons,
+# which halves their contact resistance (185 ohm a licon on diffusion in the extraction).
+WIDE_SOURCE = 620
+STRIP = {SOURCE_DRAIN: (115, 145), WIDE_SOURCE: (270, 295)}
 BAR_NEAR, BAR_FAR = 110, 440
 STRAP_NEAR, STRAP_FAR = 60, 490
 RISER_GAP, RISER_WIDTH = 200, 400
-BUS = 1000
+CS_RISER, CASCODE_RISER = 1200, 800
+# rails 280 nm from the gate straps, the spacing of metal2 wider than 3 um (the CG rails)
+RAIL_INSET, RAIL_END, RAIL_GAP = 220, 80, 400
+SPINE_GAP = 1200
+WIDE_SPACE = 400
 GAP = 300
 
 # wells and taps (nm)
@@ -163,73 +172,127 @@ class Taps:
 
 
 class Transistor:
-    """An nfet_01v8 row: vertical fingers, sources on even strips, gate bars top and bottom."""
+    """nfet_01v8 rows of vertical fingers, sources on even strips; rows share the gate bars between them."""
 
-    def __init__(self, finger, fingers):
+    def __init__(self, finger, fingers, rows=1, riser=RISER_WIDTH, source=SOURCE_DRAIN):
         self.fingers = fingers
+        self.rows = rows
+        self.riser_width = riser
+        self.source = source
         self.finger = nm(finger)
         self.length = nm(GATE_LENGTH)
-        self.pitch = SOURCE_DRAIN + self.length
-        self.span = fingers * self.pitch + SOURCE_DRAIN
+        self.span = self.strips(0)[-1][2]
+        self.row_pitch = self.finger + BAR_NEAR + BAR_FAR
+        self.height = rows * self.row_pitch - BAR_NEAR - BAR_FAR
+        self.rail = (self.finger - 2 * RAIL_INSET - RAIL_GAP) // 10 * 5
+
+    def strips(self, x):
+        """Kind, left and right of each strip of a row drawn from x."""
+        found = []
+        for i in range(self.fingers + 1):
+            kind = "d" if i % 2 else "s"
+            width = self.source if kind == "s" else SOURCE_DRAIN
+            found.append((kind, x, x + width))
+            x += width + self.length
+        return found
 
     def centres(self, x, kind):
-        first = 0 if kind == "s" else 1
-        return [x + i * self.pitch + SOURCE_DRAIN // 2 for i in range(first, self.fingers + 1, 2)]
+        return [(left + right) // 2 for found, left, right in self.strips(x) if found == kind]
 
-    def draw(self, pen, x, y, up, up_to, down_to):
-        """Diffusion from (x, y); strips of kind up rise to up_to, the others fall to down_to."""
-        top = y + self.finger
+    def half_widths(self, kind):
+        """Half widths of the local interconnect and metal1 on strips of one kind."""
+        return STRIP[self.source if kind == "s" else SOURCE_DRAIN]
+
+    def bottoms(self, y):
+        return [y + row * self.row_pitch for row in range(self.rows)]
+
+    def rail_spans(self, y, level):
+        """y ranges of the metal2 rails across each row, in its lower or upper half."""
+        if level == "low":
+            return [(b + RAIL_INSET, b + RAIL_INSET + self.rail) for b in self.bottoms(y)]
+        return [(b + self.finger - RAIL_INSET - self.rail, b + self.finger - RAIL_INSET) for b in self.bottoms(y)]
+
+    def riser(self, x, side):
+        """x range of the gate riser on the left (-1) or right (1) of rows drawn from x."""
+        if side < 0:
+            return x - RISER_GAP - self.riser_width, x - RISER_GAP
+        return x + self.span + RISER_GAP, x + self.span + RISER_GAP + self.riser_width
+
+    def draw(self, pen, x, y, risers, through=None, down_to=None, up_to=None):
+        """Rows from (x, y). Metal1 of the through strips runs across every row, and past the
+        outer gate bars down to down_to or up to up_to; the other strips stay in their row."""
+        top = y + self.height
         right = x + self.span
-        down = "d" if up == "s" else "s"
+        bottoms = self.bottoms(y)
 
         # diffusion and gates
-        pen.rect(DIFF, x, y, right, top)
         pen.rect(NSDM, x - 125, y - 125, right + 125, top + 125)
-        for i in range(self.fingers):
-            gate = x + i * self.pitch + SOURCE_DRAIN
-            pen.rect(POLY, gate, y - BAR_NEAR, gate + self.length, top + BAR_NEAR)
+        for b in bottoms:
+            pen.rect(DIFF, x, b, right, b + self.finger)
+            for _, _, gate in self.strips(x)[:-1]:
+                pen.rect(POLY, gate, b - BAR_NEAR, gate + self.length, b + self.finger + BAR_NEAR)
 
-        # gate bars, strapped on metal2 through pads between the strips that cross them
-        bar_left, bar_right = x + SOURCE_DRAIN, right - SOURCE_DRAIN
-        for side, pads in ((1, down), (-1, up)):
-            edge = top if side == 1 else y
+        # gate bars below each row and above the last, strapped on metal2
+        bar_left, bar_right = self.strips(x)[0][2], self.strips(x)[-1][1]
+        strap_left = self.riser(x, -1)[0] if -1 in risers else x
+        strap_right = self.riser(x, 1)[1] if 1 in risers else right
+        pads = "d" if through == "s" else "s"
+        for level in range(self.rows + 1):
+            side = -1 if level < self.rows else 1
+            edge = bottoms[level] if level < self.rows else top
             near, far = sorted((edge + side * BAR_NEAR, edge + side * BAR_FAR))
             pen.rect(POLY, bar_left, near, bar_right, far)
             pen.rect(NPC, bar_left - 50, near - 20, bar_right + 50, far + 20)
             pen.rect(LI, x, near, right, far)
             pen.cuts(LICON, bar_left + 50, near + 80, bar_right - 50, far - 80)
-            for c in self.centres(x, pads):
-                pen.rect(MCON, c - 85, near + 80, c + 85, far - 80)
-                pen.rect(MET1, c - 145, near, c + 145, far)
-                pen.rect(VIA1, c - 75, near + 90, c + 75, far - 90)
+            outer = (level == 0 and down_to is None) or (level == self.rows and up_to is None)
+            if through is None or outer:
+                pen.rect(MET1, x, near, right, far)
+                pen.cuts(MCON, x + 60, near + 80, right - 60, far - 80)
+                pen.cuts(VIA1, x + 60, near + 90, right - 60, far - 90)
+            else:
+                for c in self.centres(x, pads):
+                    pen.rect(MCON, c - 85, near + 80, c + 85, far - 80)
+                    pen.rect(MET1, c - 145, near, c + 145, far)
+                    pen.rect(VIA1, c - 75, near + 90, c + 75, far - 90)
             strap_near, strap_far = sorted((edge + side * STRAP_NEAR, edge + side * STRAP_FAR))
-            pen.rect(MET2, x - RISER_GAP - RISER_WIDTH, strap_near, right + RISER_GAP + RISER_WIDTH, strap_far)
-        pen.rect(MET2, x - RISER_GAP - RISER_WIDTH, y - STRAP_FAR, x - RISER_GAP, top + STRAP_FAR)
-        pen.rect(MET2, right + RISER_GAP, y - STRAP_FAR, right + RISER_GAP + RISER_WIDTH, top + STRAP_FAR)
+            pen.rect(MET2, strap_left, strap_near, strap_right, strap_far)
+        for side in risers:
+            x0, x1 = self.riser(x, side)
+            pen.rect(MET2, x0, y - STRAP_FAR, x1, top + STRAP_FAR)
 
         # source and drain strips
         for kind in "sd":
+            li, metal = self.half_widths(kind)
             for c in self.centres(x, kind):
-                pen.rect(LI, c - 115, y + 80, c + 115, top - 80)
-                pen.cuts(LICON, c - 85, y + 160, c + 85, top - 160)
-                pen.cuts(MCON, c - 85, y + 160, c + 85, top - 160)
-                if kind == up:
-                    pen.rect(MET1, c - 145, y + 80, c + 145, up_to)
-                else:
-                    pen.rect(MET1, c - 145, down_to, c + 145, top - 80)
+                for b in bottoms:
+                    pen.rect(LI, c - li, b + 80, c + li, b + self.finger - 80)
+                    pen.cuts(LICON, c - li + 15, b + 160, c + li - 15, b + self.finger - 160)
+                    pen.cuts(MCON, c - metal + 30, b + 160, c + metal - 30, b + self.finger - 160)
+                    if kind != through:
+                        pen.rect(MET1, c - metal, b + 80, c + metal, b + self.finger - 80)
+                if kind == through:
+                    low = y + 80 if down_to is None else down_to
+                    high = top - 80 if up_to is None else up_to
+                    pen.rect(MET1, c - metal, low, c + metal, high)
 
-    def riser(self, x, side):
-        """x range of the gate riser on the left (-1) or right (1) of a row drawn from x."""
-        if side < 0:
-            return x - RISER_GAP - RISER_WIDTH, x - RISER_GAP
-        return x + self.span + RISER_GAP, x + self.span + RISER_GAP + RISER_WIDTH
+    def rails(self, pen, x, y, level):
+        for y0, y1 in self.rail_spans(y, level):
+            pen.rect(MET2, x + RAIL_END, y0, x + self.span - RAIL_END, y1)
+
+    def strip_vias(self, pen, x, y, level, kind):
+        """Via1 from every strip of one kind to the rails of one level."""
+        metal = self.half_widths(kind)[1]
+        first, last = x + RAIL_END + 55, x + self.span - RAIL_END - 55
+        for y0, y1 in self.rail_spans(y, level):
+            for c in self.centres(x, kind):
+                pen.cuts(VIA1, max(c - metal + 55, first), y0 + 85, min(c + metal - 55, last), y1 - 85)
 
 
-def bus(pen, centres, y0, y1):
-    """Metal2 bar across strips, one via column on each."""
-    pen.rect(MET2, min(centres) - 145, y0, max(centres) + 145, y1)
-    for c in centres:
-        pen.cuts(VIA1, c - 75, y0 + 85, c + 75, y1 - 85)
+def rail_vias(pen, layer, x0, x1, spans):
+    """Cuts over the rails between x0 and x1, to the metal above."""
+    for y0, y1 in spans:
+        pen.cuts(layer, x0 + 90, y0 + 90, x1 - 90, y1 - 90)
 
 
 def load_unit(pen, x, y, length):
@@ -271,11 +334,13 @@ def build():
     pen = Pen(cell)
     taps = Taps()
 
-    if CS_FINGERS % 2 or CASCODE_FINGERS % 2 or CS_LOAD_UNITS % 2:
-        raise ValueError("the CS device, its cascode and R_CS split into two equal halves")
-    cg = Transistor(CG_WIDTH / CG_FINGERS, CG_FINGERS)
-    cs = Transistor(CS_WIDTH / CS_FINGERS, CS_FINGERS // 2)
-    cascode = Transistor(CASCODE_WIDTH / CASCODE_FINGERS, CASCODE_FINGERS // 2)
+    if CS_FINGERS % (2 * ROWS) or CASCODE_FINGERS % (2 * ROWS) or CS_LOAD_UNITS % 2:
+        raise ValueError("the CS device, its cascode and R_CS split into two equal halves of equal rows")
+    cg = Transistor(CG_WIDTH / CG_FINGERS, CG_FINGERS, source=WIDE_SOURCE)
+    cs = Transistor(CS_WIDTH / CS_FINGERS, CS_FINGERS // 2 // ROWS, ROWS, CS_RISER, WIDE_SOURCE)
+    cascode = Transistor(CASCODE_WIDTH / CASCODE_FINGERS, CASCODE_FINGERS // 2 // ROWS, ROWS, CASCODE_RISER, WIDE_SOURCE)
+    if cs.height != cascode.height:
+        raise ValueError("the CS device and its cascode share their rows")
     cs_load_length = nm(CS_LOAD_LENGTH)
     cg_load_length = nm(CG_LOAD_LENGTH)
     load_width = nm(LOAD_WIDTH)
@@ -287,11 +352,12 @@ def build():
     column_half = cg.span // 2 + hole + RING_WIDTH + TAP_MARGIN
 
     # one half: cascode outside, CS inside, gates falling to tracks below the outer ring
-    cs_right = -(column_half + TAP_WIDTH + GAP + RISER_WIDTH + RISER_GAP)
+    cs_right = -(column_half + TAP_WIDTH + GAP + cs.riser_width + RISER_GAP)
     cs_left = cs_right - cs.span
-    cascode_right = cs_left - 2 * (RISER_GAP + RISER_WIDTH) - GAP
+    cascode_right = cs_left - SPINE_GAP
     cascode_left = cascode_right - cascode.span
-    half_outer = cascode_left - RISER_GAP - RISER_WIDTH - GAP - TAP_WIDTH
+    half_outer = cascode_left - RISER_GAP - cascode.riser_width - GAP - TAP_WIDTH
+    spine = (cascode_right + GAP, cs_left - GAP)
 
     # resistor row: R_CS lying on its side in each half, R_CG upright in the middle
     cg_loads_half = (CG_LOAD_UNITS * load_width + (CG_LOAD_UNITS - 1) * LOAD_SPACE) // 2
@@ -303,25 +369,23 @@ def build():
     # heights
     casg_track = (0, TRACK)
     csg_track = (TRACK + GAP, 2 * TRACK + GAP)
-    bottom_wall = csg_track[1] + GAP
-    ncas_bus = (bottom_wall + TAP_WIDTH + GAP, bottom_wall + TAP_WIDTH + GAP + BUS)
-    device_y = ncas_bus[1] + GAP + STRAP_FAR
-    cascode_bus = (device_y + cascode.finger + STRAP_FAR + GAP, device_y + cascode.finger + STRAP_FAR + GAP + BUS)
-    middle_wall = max(cascode_bus[1], device_y + cs.finger + STRAP_FAR) + GAP
+    ncas_track = (2 * (TRACK + GAP), 3 * TRACK + 2 * GAP)
+    bottom_wall = ncas_track[1] + GAP
+    device_y = bottom_wall + TAP_WIDTH + GAP + STRAP_FAR
+    device_top = device_y + cs.height
+    middle_wall = device_top + STRAP_FAR + GAP
     well_top = middle_wall - TAP_MARGIN
-    cg_y = well_top - RING_WIDTH - GAP - TAP_WIDTH - GAP - BUS - GAP - STRAP_FAR - cg.finger
+    cg_y = well_top - RING_WIDTH - GAP - TAP_WIDTH - GAP - STRAP_FAR - cg.finger
     if cg_y - STRAP_FAR - GAP - TAP_WIDTH - GAP - RING_WIDTH < bottom_wall + TAP_WIDTH + TAP_MARGIN:
         raise ValueError("the CG well does not fit under the middle wall")
     loads_y = middle_wall + TAP_WIDTH + LOAD_SPACE
     loads_top = loads_y + max(cg_load_length + 2 * HEAD, cs_loads_height)
     top_wall = loads_top + LOAD_SPACE
 
-    # vdd bar on the R_CG heads, or above every unit when R_CS stands taller
-    cg_heads = (loads_y + cg_load_length + HEAD - 25, loads_y + cg_load_length + 2 * HEAD - 60)
-    vdd_bar = cg_heads
-    if cg_heads[0] < loads_y + cs_loads_height + GAP:
-        vdd_bar = (loads_top + GAP, loads_top + GAP + BUS)
-        top_wall = vdd_bar[1] + GAP
+    # metal4: vss over the devices, the dcs link along the middle wall, vdd over the loads
+    dcs_band = (middle_wall - 500, middle_wall + TAP_WIDTH + 500)
+    vss_plate = (bottom_wall, dcs_band[0] - WIDE_SPACE)
+    vdd_plate = (dcs_band[1] + WIDE_SPACE, top_wall + TAP_WIDTH)
 
     # substrate taps: outer ring, middle wall, columns
     taps.wall(outer, bottom_wall, -outer, bottom_wall + TAP_WIDTH)
@@ -336,15 +400,21 @@ def build():
         taps.wall(min(x, x + side * TAP_WIDTH), middle_wall, max(x, x + side * TAP_WIDTH), top_wall)
     pen.rect(PSDM, outer - 125, middle_wall - 125, -outer + 125, top_wall + TAP_WIDTH + 125)
 
-    # CG device
+    # CG device: rfin rail below, dcg rail above
     cg_left = -cg.span // 2
+    cg_right = cg_left + cg.span
     cg_top = cg_y + cg.finger
     rfin_ring = (cg_left - well_inside - TAP_WIDTH, cg_y - STRAP_FAR - GAP - TAP_WIDTH)
-    dcg_bus = (cg_top + STRAP_FAR + GAP, cg_top + STRAP_FAR + GAP + BUS)
-    cg.draw(pen, cg_left, cg_y, "d", dcg_bus[1], rfin_ring[1] + TAP_WIDTH // 2)
-    bus(pen, cg.centres(cg_left, "d"), *dcg_bus)
+    cg.draw(pen, cg_left, cg_y, (-1, 1), "s", down_to=rfin_ring[1] + TAP_WIDTH // 2)
+    for level, kind in (("low", "s"), ("high", "d")):
+        cg.rails(pen, cg_left, cg_y, level)
+        cg.strip_vias(pen, cg_left, cg_y, level, kind)
+        rail_vias(pen, VIA2, cg_left + RAIL_END, cg_right - RAIL_END, cg.rail_spans(cg_y, level))
+    rfin_rail = cg.rail_spans(cg_y, "low")[0]
+    dcg_rail = cg.rail_spans(cg_y, "high")[0]
+    pen.rect(MET3, cg_left, rfin_rail[0], cg_right, rfin_rail[1])
     ring_left, ring_bottom = rfin_ring
-    ring_right, ring_top = -ring_left, dcg_bus[1] + GAP + TAP_WIDTH
+    ring_right, ring_top = -ring_left, cg_top + STRAP_FAR + GAP + TAP_WIDTH
     taps.wall(ring_left, ring_bottom, ring_right, ring_bottom + TAP_WIDTH)
     taps.wall(ring_left, ring_top - TAP_WIDTH, ring_right, ring_top)
     taps.wall(ring_left, ring_bottom, ring_left + TAP_WIDTH, ring_top)
@@ -366,76 +436,102 @@ def build():
     taps.wall(n_left, n_bottom, n_left + TAP_WIDTH, n_top, "n")
     taps.wall(n_right - TAP_WIDTH, n_bottom, n_right, n_top, "n")
 
-    # where the cascode drains meet the dcs heads, and the ncas link under the CG well
-    loads_left = outer + TAP_WIDTH + LOAD_SPACE
-    drains = cascode.centres(cascode_left, "d")
-    reach = (max(min(drains) - 145, loads_left + 20), min(max(drains) + 145, loads_left + HEAD - 20))
-    if reach[1] - reach[0] < 600:
-        raise ValueError("the cascode drains do not reach the dcs heads")
-    ncas_end = max(cs.centres(cs_left, "d")) + 145
-    ncas_link = (ncas_end - 1600, ncas_end)
-
     # CS halves with their cascodes
+    loads_left = outer + TAP_WIDTH + LOAD_SPACE
+    dcs_heads = (loads_left + 60, loads_left + HEAD + 25)
+    vdd_heads = (loads_left + cs_load_length + HEAD - 25, loads_left + cs_load_length + 2 * HEAD - 60)
+    vss_bus = (cs_left + RAIL_END, cs.riser(cs_left, 1)[0] - WIDE_SPACE)
+    dcs_bus = (dcs_heads[0], cascode_right)
     for mirror in (False, True):
         half = Pen(cell, mirror=mirror)
-        cs.draw(half, cs_left, device_y, "s", middle_wall + TAP_WIDTH, ncas_bus[0])
-        cascode.draw(half, cascode_left, device_y, "d", cascode_bus[1], ncas_bus[0])
-        bus(half, cs.centres(cs_left, "d") + cascode.centres(cascode_left, "s"), *ncas_bus)
-        half.via_stack(ncas_link[0], ncas_bus[0], ncas_link[1], ncas_bus[1], 1, 2)
-        bus(half, cascode.centres(cascode_left, "d"), *cascode_bus)
+        cs.draw(half, cs_left, device_y, (1,), "s", up_to=middle_wall + TAP_WIDTH)
+        cascode.draw(half, cascode_left, device_y, (-1,))
 
-        # gates down to their tracks
+        # ncas: CS drains to cascode sources across each row, the spine down to its track
+        cs.rails(half, cs_left, device_y, "high")
+        cs.strip_vias(half, cs_left, device_y, "high", "d")
+        cascode.rails(half, cascode_left, device_y, "high")
+        cascode.strip_vias(half, cascode_left, device_y, "high", "s")
+        for y0, y1 in cs.rail_spans(device_y, "high"):
+            half.rect(MET2, cascode_right - 200, y0, cs_left + 200, y1)
+        half.rect(MET2, spine[0], ncas_track[0], spine[1], cs.rail_spans(device_y, "high")[-1][1])
+        half.via_stack(spine[0], ncas_track[0], spine[1], ncas_track[1], 1, 2)
+
+        # source bus: metal2 rails in every row, metal3 over the half, metal4 above
+        cs.rails(half, cs_left, device_y, "low")
+        half.rect(MET3, vss_bus[0], device_y, vss_bus[1], device_top)
+        cs.strip_vias(half, cs_left, device_y, "low", "s")
+        rail_vias(half, VIA2, *vss_bus, cs.rail_spans(device_y, "low"))
+        rail_vias(half, VIA3, *vss_bus, cs.rail_spans(device_y, "low"))
+        middle = (vss_bus[0] + vss_bus[1]) // 2
+        half.via_stack(middle - 1000, bottom_wall, middle + 1000, bottom_wall + TAP_WIDTH, 0, 3)
+
+        # dcs: cascode drains up a metal3 plate to the R_CS heads, metal4 across at the middle wall
+        cascode.rails(half, cascode_left, device_y, "low")
+        cascode.strip_vias(half, cascode_left, device_y, "low", "d")
+        half.rect(MET3, dcs_bus[0], device_y, dcs_bus[1], loads_y + cs_loads_height - 20)
+        rail_vias(half, VIA2, cascode_left + RAIL_END, cascode_right - RAIL_END, cascode.rail_spans(device_y, "low"))
+        half.cuts(VIA2, dcs_heads[0] + 90, loads_y + 110, dcs_heads[1] - 90, loads_y + cs_loads_height - 110)
+        half.cuts(VIA3, dcs_bus[0] + 90, dcs_band[0] + 90, dcs_bus[1] - 90, dcs_band[1] - 90)
+
+        # gates down to their tracks, the CS riser doubled on metal3
         x0, x1 = cs.riser(cs_left, 1)
         half.rect(MET2, x0, csg_track[0], x1, device_y)
+        half.rect(MET3, x0, device_y - STRAP_FAR, x1, device_top + STRAP_FAR)
+        half.cuts(VIA2, x0 + 90, device_y - STRAP_FAR + 90, x1 - 90, device_top + STRAP_FAR - 90)
         half.via_stack((x0 + x1) // 2 - 400, csg_track[0], (x0 + x1) // 2 + 400, csg_track[1], 1, 2)
         x0, x1 = cascode.riser(cascode_left, -1)
         half.rect(MET2, x0, casg_track[0], x1, device_y)
         half.via_stack((x0 + x1) // 2 - 400, casg_track[0], (x0 + x1) // 2 + 400, casg_track[1], 1, 2)
 
-        # R_CS on its side, dcs heads outside, vdd heads inside
+        # R_CS on its side, dcs heads outside, vdd heads inside up to metal4
         loads = Pen(cell, mirror=mirror, swap=True)
         load_group(loads, loads_y, loads_left, per_side, cs_load_length)
+        half.via_stack(vdd_heads[0], vdd_plate[0], vdd_heads[1], loads_y + cs_loads_height - 20, 1, 3)
 
-        # dcs up from the cascode drains
-        half.rect(MET2, reach[0], cascode_bus[0], reach[1], loads_y + cs_loads_height)
-        half.via_stack(reach[0], middle_wall - 200, reach[1], middle_wall + TAP_WIDTH + 200, 1, 2)
-
-        # vdd heads up to the top bar
-        heads = loads_left + cs_loads_length - HEAD
-        half.rect(MET2, heads + 20, loads_y, heads + HEAD - 20, vdd_bar[1])
-
-    # R_CG upright above the CG device
+    # R_CG upright above the CG device, dcg heads below on a metal3 riser, vdd heads above
     load_group(pen, -cg_loads_half, loads_y, CG_LOAD_UNITS, cg_load_length)
-    pen.rect(MET2, -500, dcg_bus[0], 500, loads_y + HEAD)
-    pen.rect(MET2, -cg_loads_half + 20, cg_heads[0], cg_loads_half - 20, vdd_bar[1])
-    pen.rect(MET2, outer + TAP_WIDTH, vdd_bar[0], -outer - TAP_WIDTH, vdd_bar[1])
+    pen.rect(MET3, cg_left, dcg_rail[0], cg_right, loads_y + HEAD + 25)
+    pen.cuts(VIA2, cg_left + 90, loads_y + 150, cg_right - 90, loads_y + HEAD - 65)
+    cg_heads = (loads_y + cg_load_length + HEAD - 25, loads_y + cg_load_length + 2 * HEAD - 60)
+    pen.via_stack(-cg_loads_half + 20, cg_heads[0], cg_loads_half - 20, cg_heads[1], 1, 3)
 
     # nets between the halves
-    pen.rect(MET3, reach[0], middle_wall - 200, -reach[0], middle_wall + TAP_WIDTH + 200)
-    pen.rect(MET3, ncas_link[0], ncas_bus[0], -ncas_link[0], ncas_bus[1])
+    pen.rect(MET3, spine[0], ncas_track[0], -spine[0], ncas_track[1])
     x = cs.riser(cs_left, 1)[0] - 200
     pen.rect(MET3, x, csg_track[0], -x, csg_track[1])
     x = cascode.riser(cascode_left, -1)[0] - 200
     pen.rect(MET3, x, casg_track[0], -x, casg_track[1])
+    pen.rect(MET4, dcs_bus[0], dcs_band[0], -dcs_bus[0], dcs_band[1])
 
-    # n-well ring to vdd on metal4, from the inner corners of its top side
+    # vss and vdd planes, the vss one also on the bottom wall under the CG column
+    pen.rect(MET4, outer, vss_plate[0], -outer, vss_plate[1])
+    pen.via_stack(-1000, bottom_wall, 1000, bottom_wall + TAP_WIDTH, 0, 3)
+    pen.rect(MET4, outer, vdd_plate[0], -outer, vdd_plate[1])
+
+    # n-well ring to vdd on metal3, from the inner corners of its top side
     for side in (-1, 1):
         x0, x1 = sorted((side * (n_right - TAP_WIDTH), side * (n_right - TAP_WIDTH - 1000)))
-        pen.via_stack(x0, n_top - TAP_WIDTH, x1, n_top, 0, 3)
-        pen.via_stack(x0, vdd_bar[0], x1, vdd_bar[1], 1, 3)
-        pen.rect(MET4, x0, n_top - TAP_WIDTH, x1, vdd_bar[1])
+        pen.via_stack(x0, n_top - TAP_WIDTH, x1, n_top, 0, 2)
+        pen.rect(MET3, x0, n_top - TAP_WIDTH, x1, vdd_plate[0] + 1000)
+        pen.cuts(VIA3, x0 + 90, vdd_plate[0] + 90, x1 - 90, vdd_plate[0] + 910)
 
     taps.draw(pen)
 
     # ports
-    pen.label(MET1, "rfin", 0, ring_bottom + TAP_WIDTH // 2)
+    # An extraction with resistance ties each port to its first label, so vss is labelled
+    # first midway between the CS halves and then at both ends of its plane.
+    vss_y = (vss_plate[0] + vss_plate[1]) // 2
+    pen.label(MET4, "vss", 0, vss_y)
+    pen.label(MET4, "vss", outer + 1000, vss_y)
+    pen.label(MET4, "vss", -outer - 1000, vss_y)
+    pen.label(MET3, "rfin", 0, sum(rfin_rail) // 2)
     pen.label(MET2, "cgg", sum(cg.riser(cg_left, -1)) // 2, cg_y + cg.finger // 2)
     pen.label(MET3, "csg", 0, sum(csg_track) // 2)
     pen.label(MET3, "casg", 0, sum(casg_track) // 2)
-    pen.label(MET2, "dcg", 0, loads_y + HEAD // 2)
-    pen.label(MET3, "dcs", 0, middle_wall + TAP_WIDTH // 2)
-    pen.label(MET2, "vdd", 0, sum(vdd_bar) // 2)
-    pen.label(MET1, "vss", 0, bottom_wall + TAP_WIDTH // 2)
+    pen.label(MET3, "dcg", 0, loads_y + HEAD // 2)
+    pen.label(MET4, "dcs", 0, sum(dcs_band) // 2)
+    pen.label(MET4, "vdd", 0, (vdd_plate[0] + vdd_plate[1]) // 2)
     return library
 
 
@@ -458,9 +554,18 @@ def picture(library, path):
         "metal4": (MET4, "#707070"),
     }
     cell = library.top_level()[0]
-    figure, axes = plt.subplots(figsize=(7, 5), dpi=110)
+    figure, axes = plt.subplots(figsize=(8, 6), dpi=110)
     for name, (layer, colour) in colours.items():
-        for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
+        polygons = cell.get_polygons(layer=layer[0], datatype=layer[1])
+
+        # the planes on metal3 and metal4 would hide the devices, so they are outlined
+        if layer in (MET3, MET4):
+            for polygon in gdstk.boolean(polygons, [], "or"):
+                axes.add_patch(plt.Polygon(polygon.points, facecolor=colour, edgecolor=colour, alpha=0.12 if layer == MET3 else 0, linewidth=1.2, linestyle="-" if layer == MET3 else "--"))
+                axes.add_patch(plt.Polygon(polygon.points, facecolor="none", edgecolor=colour, linewidth=1.2, linestyle="-" if layer == MET3 else "--"))
+            axes.plot([], [], "s", markerfacecolor="none", color=colour, label=name)
+            continue
+        for polygon in polygons:
             axes.add_patch(plt.Polygon(polygon.points, facecolor=colour, edgecolor="none", alpha=0.45))
         axes.plot([], [], "s", color=colour, alpha=0.6, label=name)
     for text in cell.labels:
