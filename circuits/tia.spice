@@ -135,15 +135,15 @@ xcore inp inn outp outn cms vcm ibp vdd vss tia_core
 xsense outp outn cms vss tia_sense
 .ends tia
 
-* CS side: R_F 0.69 kOhm, C_F 3.86 pF. The production trim then lands near code 6 at tt
-* (cgnr), with room for mismatch at both ends of the bank.
+* CS side: R_F 0.66 kOhm, C_F 4.03 pF. The production trim then lands near code 6 at tt
+* (cgnr), and the AC trim of the nf bench stays inside the bank from ff, -40 C to ss, 85 C.
 .subckt tia_cs_feedback inp inn outp outn vss
 * R = 278 + 230.5 l at w 1.41
-xrfp outn inp vss sky130_fd_pr__res_high_po w=1.41 l=1.787
-xrfn outp inn vss sky130_fd_pr__res_high_po w=1.41 l=1.787
-* C = 2 fF/um2 (w + 0.15)(l + 0.15), two 1.93 pF plates
-xcfp outn inp sky130_fd_pr__cap_mim_m3_1 w=30.91 l=30.91 m=2
-xcfn outp inn sky130_fd_pr__cap_mim_m3_1 w=30.91 l=30.91 m=2
+xrfp outn inp vss sky130_fd_pr__res_high_po w=1.41 l=1.657
+xrfn outp inn vss sky130_fd_pr__res_high_po w=1.41 l=1.657
+* C = 2 fF/um2 (w + 0.15)(l + 0.15), two 2.02 pF plates
+xcfp outn inp sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62 m=2
+xcfn outp inn sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62 m=2
 * 19.8 pF from each input to VSS: the mixer's RF current at the sum and harmonic frequencies
 * needs a low impedance at baseband, in common mode too, or it is lost in the RF node
 xcinp inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
