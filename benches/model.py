@@ -104,7 +104,8 @@ def lnta_block(env, workdir):
         at_rfin = noise_at(session, "v(rfin)", f, core)
         node = abs(z_in) ** 2
         canceller = sum(value for key, value in at_rfin.items() if key.startswith("xcanc") or key == "rrep")
-        device_cg = at_rfin.get("xlnta.xcore.xcg", 0.0)
+        # a gate resistance's noise drives its device as the channel's own noise does
+        device_cg = at_rfin.get("xlnta.xcore.xcg", 0.0) + at_rfin.get("xlnta.xrgcg", 0.0)
         if device_cg <= 0 or canceller <= 0:
             raise fe.BenchError("no noise listed at RFIN for the CG device or the canceller")
         shunt = sum(at_rfin.values()) - at_rfin.get("rsrc", 0.0) - device_cg - canceller
@@ -117,7 +118,8 @@ def lnta_block(env, workdir):
         at_cs = noise_at(session, "v(comb)", f, core)
         if at_cs.get("xlnta.xcore.xcs", 0.0) <= 0:
             raise fe.BenchError("no noise listed for the CS device")
-        values["gamma_cs"] = at_cs["xlnta.xcore.xcs"] / abs(splits["cs"]) ** 2 / (kt4 * values["gm_cs"])
+        device_cs = at_cs["xlnta.xcore.xcs"] + at_cs.get("xlnta.xrgcs", 0.0)
+        values["gamma_cs"] = device_cs / abs(splits["cs"]) ** 2 / (kt4 * values["gm_cs"])
 
         # power sweep of the antenna tone, then the replica alone, at the leakage's frequency
         vectors = ["rfin", "i(vmmgip)", "i(vmmsip)"]

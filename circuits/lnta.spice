@@ -6,11 +6,11 @@ xcore rfin cg_gate cs_gate cascode_gate dcg dcs vdd vss lnta_core
 * R_sh W / (12 L n) for fingers contacted at both ends (R_sh 48 ohm/sq, L 0.15) and 150 ohm a
 * licon on the gate bars, all in parallel
 * CG, 10 x 8.5 um: 22.7 ohm and 36 licons, 4.2 ohm
-rgcg cgg cg_gate 26.8
+xrgcg cgg cg_gate gate_resistance r=26.8
 * CS, 160 x 5 um: 0.83 ohm and 380 licons, 0.39 ohm
-rgcs csg cs_gate 1.23
+xrgcs csg cs_gate gate_resistance r=1.23
 * cascode, 64 x 5 um: 2.08 ohm and 140 licons, 1.07 ohm
-rgcas casg cascode_gate 3.15
+xrgcas casg cascode_gate gate_resistance r=3.15
 
 * CG p-well to deep n-well junction
 * The drawn well (121 um2, 44.5 um of edge) gives 44 fF by the kit's pw2dn at 1.18 V of
@@ -107,3 +107,8 @@ xr8 n7 n8 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
 xr9 n8 n9 vss sky130_fd_pr__res_high_po w=5.73 l=11.43
 xr10 n9 bottom vss sky130_fd_pr__res_high_po w=5.73 l=11.43
 .ends lnta_deg
+
+* a device's own gate resistance, kept in a subcircuit so that its noise is named by instance
+.subckt gate_resistance a b params: r=1
+rgate a b {r}
+.ends gate_resistance

@@ -30,6 +30,73 @@ CG-noise rejection 20.9 dB
    C_eq was sized for 1.2 pF at RFIN, while RFIN carries about 2 pF with the pad and the
    canceller. A sweep of the cgnr bench put C_eq at 1.9 pF, which gives 38 to 39 dB.
 
+Drawn core
+----------
+
+The figures in this section come from the core extracted with resistance (``rcheck`` in
+``signoff/lnta_core_rc.toml``) against the same deck on the schematic core, with
+``signoff sim`` at the corner named, unless a line says otherwise.
+
+CS source return through metal1 tap walls
+   The first drawn core ran the CS source strips up on metal1 into a 0.41 um metal1 tap
+   wall, with one vss pin on the bottom wall. Extracted with resistance it gave 5.71 mA in
+   the CS device against 7.96 mA on the schematic and 4.56 dB less CS-path signal at
+   525 MHz (tt, core of commit 00809cc), about 3.9 ohm in the source return. The
+   capacitance-only extraction that every signed-off bench uses hides all of it. The core
+   was redrawn (attempt 1). Each row of fingers now has a metal2 source rail with a via on
+   every strip, a metal3 plate over each CS half with via2 and via3 over the rails, and a
+   metal4 vss plane over the devices, brought out at three points. The CG source, the
+   cascode drains and the load heads moved to metal2 to metal4 buses in the same way. The
+   drops at 8 mA and 2 mA fell from 31 to 1.4 mV on vss, 4.5 to 2.7 mV on rfin and 14 to
+   4.9 mV on ncas. The rc check then gives 2.41% less current and 0.45 dB less CS-path
+   signal at tt, 2.13% and 0.42 dB at ss and 2.79% and 0.50 dB at ff, which is still above
+   the project's 2% and 0.2 dB.
+
+Device form in the schematic
+   With the CS device written as one instance of w=800 nf=160, the core extracted with
+   resistance differed from the schematic by -4.4% at ss and +2.4% at ff before any
+   wiring was counted. The kit's narrow-width threshold term follows an instance's own
+   width, and the extraction gives one instance for each 5 um finger. The schematic now
+   writes each core device as one instance a finger with m, as drawn, which LVS accepts.
+   The CS bias replica was still one 10 um finger, which left the CS device at 6.5 mA, so
+   it is now two 5 um fingers, and the CS device is back at 7.86 mA on the schematic at tt.
+
+Attempt 2: three licon columns on the source strips
+   Widening the source strips from 0.62 to 0.96 um put three columns of licons on each,
+   and the rc check at tt moved only from 2.41% to 2.39% while the CS path lost 0.49 dB,
+   because the wider strips add capacitance. The cell grew to 78.5 um and failed DRC, so
+   the change was taken back. Scratch runs on the rc netlist with the vss wiring shorted
+   recover 1.73% and 0.26 dB at tt, and about three quarters of that is the diffusion and
+   licon resistance of the strips themselves (7.4 ohm of diffusion a finger and 6.6 ohm
+   of licons a strip in Magic's extraction), which belongs to an 800 um device at this
+   contact density and no routing removes. With every wire shorted, 0.19 dB of the CS
+   path is still lost to the drawn capacitance (csg to vss 111 fF, against 36 fF in the
+   first core). The rows ``rc_cs_current`` and ``rc_cs_path`` stay pending. A CS bias
+   replica drawn beside the CS fingers, with the same fingers and strips, would carry the
+   same source resistance and pull the CS current back, and is the next attempt. The
+   project's row ``rc_cs_finger_spread`` (0.67% at tt against 2%) holds the wiring itself,
+   and the planted fault that leaves one half's source vias out takes it to 19.7%.
+
+CS gate resistance
+   The 50 fingers of 16 um had about 9.5 ohm of gate resistance, which no simulation
+   held. The redrawn CS device has 160 fingers of 5 um in eight rows, 0.83 ohm in the
+   fingers and 0.39 ohm in the 380 licons of the gate bars, so 1.23 ohm. The cascode
+   (64 fingers of 5 um) has 3.15 ohm and the CG device (10 fingers of 8.5 um) 26.8 ohm,
+   which the CG gate's 10 pF decoupling makes harmless. These three, and 240/wsw ohm for
+   each mixer switch, are now resistors in the netlists above the drawn blocks. With
+   them and the redrawn core, nf at tt gave 5.38, 6.22 and 6.96 dB at -40, 27 and 85 C,
+   against 5.29, 6.19 and 6.93 dB for the first core without them (the first core run
+   again here on commit 00809cc).
+
+AC trim outside the bank at ss, 85 C
+   After the redraw the nf bench's AC search ran from code 2 (ff, -40 C) to beyond 15 at
+   ss, 85 C, where the CG path was still 0.25 dB too weak at code 15, and nf failed. The
+   redrawn core moved the balance by up to two codes (8, 10 and 11 at tt against 8, 8
+   and 9). The CS TIA's R_F went from 0.69 to 0.66 kOhm with C_F from 3.86 to 4.03 pF,
+   which keeps its pole, and the search now runs from code 1 (ff, -40 C) to 14 (ss,
+   85 C). The production trim in cgnr lands at 1 at ff, also in the five mismatch samples
+   there (0 and 1).
+
 Mixer and TIA
 -------------
 
@@ -251,6 +318,39 @@ gm tracking
    With the beta multiplier at gm/ID 10, G Rs at ss, -40 C came out 0.85. A wider pair
    near weak inversion gives 0.90, and L 0.15 in the core was worse (0.78) because its
    two devices sit at very different V_DS.
+
+Benches
+-------
+
+CG-noise rejection with the canceller off
+   cgnr trimmed and measured the rejection with CEN low, while the specification's
+   receive conditions have the canceller at its leakage-test code, whose output
+   conductance and residual DC at RFIN move the CG device's match. cgnr now solves the
+   code in the LNTA deck (AC at RFIN, one refinement), then trims and measures with CEN
+   high at that code and the replica idle. At tt on the schematic core, before the CS
+   TIA's R_F change, this gave code 6 and 33.5 dB, and 25.0 to 38.2 dB in the five
+   mismatch samples.
+
+Gain at TRIM 8
+   rx and leak held TRIM at 8 while the trim moves the code with the corner, which
+   overstated the gain where the part trims low. Both now run the production trim's
+   search on AC readings of the LNTA's own currents, as nf does. At ff the code is 2 and
+   the gain 22.2 dB, against 23.5 dB at code 8 (rx, ff, before the CS TIA's R_F change).
+
+Shorter trim reads
+   cgnr spent most of its time in the trim's reads, each a 60 ns transient of the whole
+   receiver. Reads with a 40 or 80 ps largest step took the same 20 s as with 20 ps at
+   tt, because the LO's 50 ps edges set the step, and gave mismatches within 0.001 dB.
+   Reads that start 10 ns after the operating point instead of 20 ns moved the mismatch
+   by 0.07 dB and turned the decision at code 7, so the reads kept their length. The
+   saving came from the search instead: the final code is read again only at code 0,
+   because every other final code was read during the search.
+
+Leakage runs 20 ns after the operating point
+   The leak bench's five transients started their 40 ns window 40 ns after the operating
+   point. Read from the same waveforms at tt, windows that start at 20 and 30 ns give the
+   same solved and refined codes and a first rejection of 30.51 and 30.54 dB against
+   30.55 dB, so the runs now stop 20 ns earlier.
 
 Netlists and simulator
 ----------------------

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reading and hand calculation, and a second
 reading of the plan added two cases (S1, S2). The first cut was reviewed once it had
 landed (R14 to R21), and the blocks' shortest benches were then run at corners that
-cross the locked ones (C1 to C3). Each finding below names the case that fails, how
+cross the locked ones (C1 to C3). The built design, with the core drawn and the model in
+place, was reviewed once more (R22 to R27). Each finding below names the case that fails, how
 serious it is, what was done, and the run that now shows it. Figures quoted here come
 from the schematic unless the extracted core is named, and name the bench and corner
 that made them.
@@ -184,6 +185,56 @@ that made them.
        a run on this machine. The CI run of f740abc took 92.3 CPU minutes, faults
        included.
      - The README's CPU minutes per bench.
+   * - R22
+     - The CS device's 8 mA returned through 0.41 um metal1 tap walls. Extracted with
+       resistance, the core at tt carried 5.71 mA against 7.96 mA and gave 4.56 dB less
+       CS-path signal, which the capacitance-only extraction hid.
+     - serious
+     - Core redrawn with metal2 rails on every row of fingers, metal3 plates over each CS
+       half and a metal4 vss plane brought out at three points, and the same for rfin,
+       dcs, dcg and vdd. The rc check now gives 2.1 to 2.8% and 0.42 to 0.50 dB at the
+       three corners, which still misses the project's 2% and 0.2 dB. The rest is the
+       strips' own diffusion and licon resistance and the drawn capacitance (design
+       notes, Drawn core), and both rows stay pending.
+     - ``rcheck`` in ``signoff/lnta_core_rc.toml`` at every corner: rows
+       ``rc_cs_current``, ``rc_cs_path`` (pending) and ``rc_cs_finger_spread``, with the
+       planted fault ``cs_source_vias_left_out``.
+   * - R23
+     - About 9.5 ohm of CS gate resistance (50 fingers of 16 um) was in no simulation.
+     - serious
+     - 160 fingers of 5 um, 1.23 ohm with the gate bars' licons. The gate resistance of
+       the CG device (26.8 ohm), the CS device (1.23 ohm), the cascode (3.15 ohm) and each
+       mixer switch (240/wsw ohm) is in the netlists above the drawn blocks, with the
+       arithmetic beside each.
+     - ``nf`` at the nine points, on the netlists that hold them.
+   * - R24
+     - The canceller's axes are 31 to 48 degrees apart, so it cannot reach every
+       leakage phase, and the power row is judged at one code.
+     - serious
+     - Not yet fixed. It is the canceller's second cut.
+     - ``leak-phase`` in ``signoff/pending``.
+   * - R25
+     - cgnr trimmed and measured the CG-noise rejection with the canceller off, while
+       receive has it at its leakage-test code.
+     - serious
+     - The trim and the rejection transient run with CEN high at the code solved at that
+       corner (AC at RFIN, one refinement) and the replica idle, and the tester procedure
+       now trims in that state. cgnr prints the code.
+     - ``cgnr`` at every corner and in the five mismatch samples.
+   * - R26
+     - rx and leak took the gain at TRIM 8 rather than at the part's trimmed code.
+     - minor
+     - Both run the production trim's search on AC readings of the LNTA's own currents,
+       as nf does, and print the code (2 at ff against 8 before, which takes the gain at
+       ff from 23.5 to 22.2 dB).
+     - ``rx`` and ``leak`` at every corner.
+   * - R27
+     - The README's per-bench CPU table did not add up to the run's own total and left
+       out a bench.
+     - minor
+     - The table lists every bench of every configuration, each run's figure from the
+       final CI run, and their sum is the total stated.
+     - The README's CPU table.
    * - C1
      - Slow transistors with fast passives, cold (ss, 1.71 V, -40 C, low res and cap), and
        slow and hot (ss, 1.71 V, 85 C, high res and cap).

@@ -17,6 +17,8 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 # baseband over RF current amplitude of a 25% mixer into a virtual ground, 0.45
 CONVERSION = math.sqrt(2) / math.pi
+# share of the baseband impedance that a 4-phase mixer shows at RF
+HARMONIC_FRACTION = 2 / math.pi ** 2
 
 
 class ModelError(ValueError):
@@ -194,17 +196,39 @@ def load(p, path, f):
     return 1 / (1 / r + 2j * math.pi * f * c)
 
 
-def mixer(p, path):
-    """RF impedance of a 4-phase mixer: its switch, and 2/pi^2 of each TIA input's half."""
+def _switch_and_baseband(p, path):
+    """The switch, and 2/pi^2 of each TIA input's half as a 4-phase mixer shows it at RF."""
     if path == "cg":
-        return p.r_switch_cg + p.z_in_cg / math.pi ** 2
-    return p.r_switch_cs + p.z_in_cs / math.pi ** 2
+        return p.r_switch_cg, p.z_in_cg / math.pi ** 2
+    return p.r_switch_cs, p.z_in_cs / math.pi ** 2
+
+
+def harmonic_shunt(p, path, f):
+    """R_sh of a 4-phase mixer: the switches send the signal's harmonics back into the
+    load and the switch, which costs what a shunt of 4 g / (1 - 4 g) (|Z_load| + R_switch)
+    beside the baseband term would, g = 2/pi^2."""
+    switch, _ = _switch_and_baseband(p, path)
+    return 4 * HARMONIC_FRACTION / (1 - 4 * HARMONIC_FRACTION) * (abs(load(p, path, f)) + switch)
+
+
+def mixer(p, path, f):
+    """RF impedance of a 4-phase mixer: its switch, then the baseband term beside R_sh."""
+    switch, baseband = _switch_and_baseband(p, path)
+    shunt = harmonic_shunt(p, path, f)
+    return switch + baseband * shunt / (baseband + shunt)
+
+
+def to_baseband(p, path, f):
+    """Share of a mixer's RF current that reaches its TIAs rather than R_sh."""
+    _, baseband = _switch_and_baseband(p, path)
+    shunt = harmonic_shunt(p, path, f)
+    return shunt / (baseband + shunt)
 
 
 def split(p, path, f):
     """Share of a drain current that its mixer carries to baseband."""
     z = load(p, path, f)
-    return z / (z + mixer(p, path))
+    return z / (z + mixer(p, path, f)) * to_baseband(p, path, f)
 
 
 def path_weights(p, f):
@@ -237,8 +261,10 @@ def transfers(p, f, canceller=True):
         "cs": (-a_cs, kt4 * p.gamma_cs * p.gm_cs),
         "load_cg": (a_cg, kt4 / p.r_load_cg),
         "load_cs": (-a_cs, kt4 / p.r_load_cs),
-        "switch_cg": (p.z_cg / (load(p, "cg", f) + mixer(p, "cg")), kt4 * p.r_switch_cg),
-        "switch_cs": (p.z_cs / (load(p, "cs", f) + mixer(p, "cs")), kt4 * p.r_switch_cs),
+        "switch_cg": (p.z_cg * to_baseband(p, "cg", f) / (load(p, "cg", f) + mixer(p, "cg", f)),
+                      kt4 * p.r_switch_cg),
+        "switch_cs": (p.z_cs * to_baseband(p, "cs", f) / (load(p, "cs", f) + mixer(p, "cs", f)),
+                      kt4 * p.r_switch_cs),
         "shunt": (from_rfin, p.i_shunt),
     }
     if canceller:
