@@ -118,6 +118,16 @@ def test_switch_and_tia_input_take_signal_from_the_load():
     assert model.conversion_gain_db(p) < model.conversion_gain_db(known())
 
 
+def test_harmonic_shunt_known_answer():
+    # R_sh = 4 g / (1 - 4 g) (100 + 25) = 534.87 ohm, g = 2/pi^2; the TIA input shows
+    # 130/pi^2 = 13.172 ohm, so 534.87 / 548.04 of the mixer's current reaches baseband
+    p = replace(known(), r_switch_cs=25.0, z_in_cs=130.0, r_cs=100.0, c_cs=0.0)
+    assert model.harmonic_shunt(p, "cs", 525e6) == pytest.approx(534.87, rel=1e-4)
+    assert model.to_baseband(p, "cs", 525e6) == pytest.approx(0.97597, rel=1e-4)
+    assert model.mixer(p, "cs", 525e6) == pytest.approx(37.855, rel=1e-4)
+    assert model.to_baseband(replace(p, z_in_cs=0.0), "cs", 525e6) == 1.0
+
+
 def test_harmonic_bands_see_the_input_capacitance():
     p = replace(known(), c_input=2e-12)
     fundamental = model.output_noise(p, 525e6)["source"]
