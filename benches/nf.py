@@ -33,7 +33,7 @@ def totals(names):
 
 # the LNTA core's devices by their nets, which also names the extraction's fingers
 CORE_ROLES = {("cgg", "dcg", "rfin"): "xcg", ("csg", "ncas", "vss"): "xcs", ("casg", "dcs", "ncas"): "xcas",
-              ("dcg", "vdd"): "xrcg*", ("dcs", "vdd"): "xrcs*"}
+              ("csrep", "csrepd", "vss"): "xcsr", ("dcg", "vdd"): "xrcg*", ("dcs", "vdd"): "xrcs*"}
 
 
 def core_names(env):

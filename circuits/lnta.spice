@@ -1,6 +1,6 @@
 * Peplex LNTA: core, bias, RFIN DC return, CS input coupling and output DC blocks
 .subckt lnta rfin outcg outcs ibn vdd vss
-xcore rfin cg_gate cs_gate cascode_gate dcg dcs vdd vss lnta_core
+xcore rfin cg_gate cs_gate cascode_gate csrep csrepd dcg dcs vdd vss lnta_core
 
 * gate resistance of the drawn fingers, which neither the kit's models nor the extraction hold:
 * R_sh W / (12 L n) for fingers contacted at both ends (R_sh 48 ohm/sq, L 0.15) and 150 ohm a
@@ -66,9 +66,8 @@ xcgd cgg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
 * CS gate replica: 1/80 of the CS device and its cascode at 100 uA; the replica's own cascode
 * holds its drain where the CS drain sits, because L 0.15 makes the current follow V_DS
-* two fingers of 5 um like the CS device's, whose narrow-width term it must follow (one
-* 10 um finger left the CS device at 6.5 mA)
-xcsr csrepd csrep vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 ad=1.075 as=1.705 pd=5.43 ps=6.182
+* the replica device itself, xcsr in the core, is two fingers of 5 um like the CS device's,
+* whose narrow-width term it must follow (one 10 um finger left the CS device at 6.5 mA)
 xcasr csrep casg csrepd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrb csrep csg vss sky130_fd_pr__res_high_po w=1.41 l=85.6
 * 10.8 pF against the CS device's 0.59 pF passes 0.94 of RFIN to its gate; bottom plate on

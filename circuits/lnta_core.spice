@@ -1,5 +1,5 @@
 * Peplex LNTA core: CG device, cascoded CS device and their poly loads
-.subckt lnta_core rfin cgg csg casg dcg dcs vdd vss
+.subckt lnta_core rfin cgg csg casg csrep csrepd dcg dcs vdd vss
 * CG: gm 20 mS at 2 mA for the 50 ohm match, gm/ID 10 -> 23.6 uA/um at L 0.15, V_DS 0.6 (tt table), so 85 um
 * body on its own source in an isolated p-well, which removes about 0.1 V of body effect from the CG gate
 * ten fingers of 8.5 um, written as the extraction gives them, one instance a finger, because
@@ -15,6 +15,11 @@ xcs ncas csg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=160 ad=1.075 as=1.705 
 * cascode at gm/ID 10 -> 23.6 uA/um, 339 um; 320 um keeps its source pole near 20 GHz;
 * 64 fingers of 5 um share the CS device's rows
 xcas dcs casg ncas vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=64 ad=1.075 as=1.9375 pd=5.43 ps=7.025
+
+* CS bias replica, two of the CS device's fingers fed 100 uA by the bias in lnta; drawn in the
+* core so that its source sees the CS device's diffusion and licon resistance per finger,
+* one source strip shared by both fingers and the drains outside
+xcsr csrepd csrep vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 ad=2.15 as=1.55 pd=10.86 ps=5.62
 
 * R_CG 300 ohm: four 1.2 kOhm units (w 5.73: R = 72.8 + 56.6 l) share the 2 mA
 xrcg1 vdd dcg vss sky130_fd_pr__res_high_po w=5.73 l=19.9

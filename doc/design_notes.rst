@@ -71,11 +71,25 @@ Attempt 2: three licon columns on the source strips
    of licons a strip in Magic's extraction), which belongs to an 800 um device at this
    contact density and no routing removes. With every wire shorted, 0.19 dB of the CS
    path is still lost to the drawn capacitance (csg to vss 111 fF, against 36 fF in the
-   first core). The rows ``rc_cs_current`` and ``rc_cs_path`` stay pending. A CS bias
-   replica drawn beside the CS fingers, with the same fingers and strips, would carry the
-   same source resistance and pull the CS current back, and is the next attempt. The
-   project's row ``rc_cs_finger_spread`` (0.67% at tt against 2%) holds the wiring itself,
+   first core). A CS bias replica drawn beside the CS fingers, with the same fingers and
+   strips, would carry the same source resistance and pull the CS current back, which
+   attempt 3 does. The project's row ``rc_cs_finger_spread`` (0.67% at tt against 2%) holds the wiring itself,
    and the planted fault that leaves one half's source vias out takes it to 19.7%.
+
+Attempt 3: the CS bias replica drawn in the core
+   The replica's two 5 um fingers moved from the LNTA netlist into the core, drawn under
+   the CG column with the CS device's fingers and strips. Their one source strip is shared
+   by both fingers, as on all but the end strips of the CS rows, and reaches the metal4 vss
+   plane through its own metal2 rail and metal3 plate. Its gate and drain are new ports of
+   the core, csrep and csrepd, on metal2 at the bottom edge; the cell stays 65.6 x 53.2 um.
+   The rc check gives 0.65%, 0.50% and 1.05% less CS current at tt, ss and ff, so
+   ``rc_cs_current`` is met, and 0.35, 0.32 and 0.42 dB less CS-path signal, so
+   ``rc_cs_path`` stays pending. The finger spread is 0.68, 0.61 and 0.77%, and the
+   planted fault still takes it to 19.9% at tt. The current still lost is the drop in the
+   metal of the CS source return, which the replica, beside the vss pin, does not share.
+   The CS path keeps the drawn capacitance (0.19 dB) and the source resistance's
+   degeneration of the signal, which the replica does not undo, so ``rc_cs_path`` stays
+   unmet after these three attempts, at 0.32 to 0.42 dB.
 
 CS gate resistance
    The 50 fingers of 16 um had about 9.5 ohm of gate resistance, which no simulation
@@ -305,6 +319,30 @@ Canceller range against the leakage's phase
    more than full scale in that sector. The specification's leakage row is judged at
    phase 0 (35.6 dB in transient at tt), so nothing was changed. Covering every phase
    needs a wider Q axis or a sixth bit, which was not tried.
+
+Model gain 1.0 dB above the transistors at ff
+   After the redraw, the gate resistances and the CS TIA's new R_F, the model bench gave
+   23.21 dB at ff against 22.20 dB from the receiver transient, 1.007 dB apart against the
+   model_agreement row's 1 dB (CI of commit 61d5479). The error hardly moved with the
+   trim code (0.98 dB at code 4 and 0.93 dB at code 8, model bench at ff with the code
+   given). The model had left out a known loss of the 4-phase mixer: the switches send
+   the signal's harmonics back into the drain load and the switch, where they are
+   dissipated, which costs what a shunt R_sh = 4 g / (1 - 4 g) (|Z_load| + R_switch),
+   g = 2/pi^2, beside the reflected baseband impedance would. With it the model reads
+   23.08 dB at ff, and the error is 0.35 dB (tt), 0.02 dB (ss) and 0.87 dB (ff), from
+   ``signoff sim`` of the model bench at each corner. R_sh takes |Z_load| at the RF
+   frequency, although the CG drain's load is lower at the odd harmonics, where C_eq
+   shorts it.
+
+Gate resistance counted as a shunt at RFIN
+   The model bench puts every noise source at RFIN other than the antenna, the CG device
+   and the canceller into one shunt current, which the model does not cancel. Once the
+   CG gate resistance was in the netlist, its noise landed there, although it drives the
+   CG device as the channel's own noise does and cancels with it, and the shunt share rose
+   from 0.28 to 0.75 (model bench, tt). The gate resistances now sit in a subcircuit of
+   their own so that their noise is named, and the bench counts the CG gate's with the CG
+   device and the CS gate's with the CS device. The model's NF at tt, 27 C is then
+   5.99 dB against 6.25 dB from the nf bench.
 
 Negative load capacitance at ff
    The CS drain load fitted as R parallel C came out with -0.20 pF at ff, because the DC

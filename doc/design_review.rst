@@ -195,7 +195,9 @@ that made them.
        dcs, dcg and vdd. The rc check now gives 2.1 to 2.8% and 0.42 to 0.50 dB at the
        three corners, which still misses the project's 2% and 0.2 dB. The rest is the
        strips' own diffusion and licon resistance and the drawn capacitance (design
-       notes, Drawn core), and both rows stay pending.
+       notes, Drawn core). The CS bias replica, now drawn in the core with the CS
+       device's strips, carries the same source resistance and brings the current to
+       0.50 to 1.05%; the CS path still loses 0.32 to 0.42 dB.
      - ``rcheck`` in ``signoff/lnta_core_rc.toml`` at every corner: rows
        ``rc_cs_current``, ``rc_cs_path`` (pending) and ``rc_cs_finger_spread``, with the
        planted fault ``cs_source_vias_left_out``.

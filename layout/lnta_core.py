@@ -11,6 +11,7 @@ CG_WIDTH = 85.0
 CG_FINGERS = 10
 CS_WIDTH = 800.0
 CS_FINGERS = 160
+REPLICA_FINGERS = 2
 CASCODE_WIDTH = 320.0
 CASCODE_FINGERS = 64
 ROWS = 4
@@ -172,10 +173,12 @@ class Taps:
 
 
 class Transistor:
-    """nfet_01v8 rows of vertical fingers, sources on even strips; rows share the gate bars between them."""
+    """nfet_01v8 rows of vertical fingers, sources on even strips unless the outer strips are
+    drains; rows share the gate bars between them."""
 
-    def __init__(self, finger, fingers, rows=1, riser=RISER_WIDTH, source=SOURCE_DRAIN):
+    def __init__(self, finger, fingers, rows=1, riser=RISER_WIDTH, source=SOURCE_DRAIN, outer="s"):
         self.fingers = fingers
+        self.outer = outer
         self.rows = rows
         self.riser_width = riser
         self.source = source
@@ -190,7 +193,7 @@ class Transistor:
         """Kind, left and right of each strip of a row drawn from x."""
         found = []
         for i in range(self.fingers + 1):
-            kind = "d" if i % 2 else "s"
+            kind = "d" if (i % 2) == (self.outer == "s") else "s"
             width = self.source if kind == "s" else SOURCE_DRAIN
             found.append((kind, x, x + width))
             x += width + self.length
@@ -348,6 +351,7 @@ def build():
 
     # CG column: device, rfin ring, n-well ring in the deep n-well
     well_inside = RISER_GAP + RISER_WIDTH + GAP
+    column_tie = 1000
     hole = well_inside + TAP_WIDTH + GAP
     column_half = cg.span // 2 + hole + RING_WIDTH + TAP_MARGIN
 
@@ -496,6 +500,28 @@ def build():
     cg_heads = (loads_y + cg_load_length + HEAD - 25, loads_y + cg_load_length + 2 * HEAD - 60)
     pen.via_stack(-cg_loads_half + 20, cg_heads[0], cg_loads_half - 20, cg_heads[1], 1, 3)
 
+    # CS bias replica under the CG column, gate riser and drain dropping to the bottom edge
+    # Its two fingers share one source strip, as all but the end fingers of the CS rows do, so
+    # that the extraction gives its source the same diffusion and licon resistance per finger.
+    replica = Transistor(CS_WIDTH / CS_FINGERS, REPLICA_FINGERS, source=WIDE_SOURCE, outer="d")
+    replica_left = RISER_GAP - column_tie - GAP
+    replica_right = replica_left + replica.span
+    replica.draw(pen, replica_left, device_y, (-1,))
+    for level, kind in (("low", "s"), ("high", "d")):
+        replica.rails(pen, replica_left, device_y, level)
+        replica.strip_vias(pen, replica_left, device_y, level, kind)
+    source_rails = replica.rail_spans(device_y, "low")
+    for y0, y1 in source_rails:
+        pen.rect(MET3, replica_left + RAIL_END, y0, replica_right - RAIL_END, y1)
+    rail_vias(pen, VIA2, replica_left + RAIL_END, replica_right - RAIL_END, source_rails)
+    rail_vias(pen, VIA3, replica_left + RAIL_END, replica_right - RAIL_END, source_rails)
+    replica_gate = replica.riser(replica_left, -1)
+    replica_drain = (-replica_gate[1], -replica_gate[0])
+    pen.rect(MET2, replica_gate[0], casg_track[0], replica_gate[1], device_y)
+    drain_rail = replica.rail_spans(device_y, "high")[0]
+    pen.rect(MET2, replica_right - RAIL_END, drain_rail[0], replica_drain[1], drain_rail[1])
+    pen.rect(MET2, replica_drain[0], casg_track[0], replica_drain[1], drain_rail[1])
+
     # nets between the halves
     pen.rect(MET3, spine[0], ncas_track[0], -spine[0], ncas_track[1])
     x = cs.riser(cs_left, 1)[0] - 200
@@ -506,7 +532,7 @@ def build():
 
     # vss and vdd planes, the vss one also on the bottom wall under the CG column
     pen.rect(MET4, outer, vss_plate[0], -outer, vss_plate[1])
-    pen.via_stack(-1000, bottom_wall, 1000, bottom_wall + TAP_WIDTH, 0, 3)
+    pen.via_stack(-column_tie, bottom_wall, column_tie, bottom_wall + TAP_WIDTH, 0, 3)
     pen.rect(MET4, outer, vdd_plate[0], -outer, vdd_plate[1])
 
     # n-well ring to vdd on metal3, from the inner corners of its top side
@@ -529,6 +555,8 @@ def build():
     pen.label(MET2, "cgg", sum(cg.riser(cg_left, -1)) // 2, cg_y + cg.finger // 2)
     pen.label(MET3, "csg", 0, sum(csg_track) // 2)
     pen.label(MET3, "casg", 0, sum(casg_track) // 2)
+    pen.label(MET2, "csrep", sum(replica_gate) // 2, sum(casg_track) // 2)
+    pen.label(MET2, "csrepd", sum(replica_drain) // 2, sum(casg_track) // 2)
     pen.label(MET3, "dcg", 0, loads_y + HEAD // 2)
     pen.label(MET4, "dcs", 0, sum(dcs_band) // 2)
     pen.label(MET4, "vdd", 0, (vdd_plate[0] + vdd_plate[1]) // 2)

@@ -8,7 +8,9 @@ before any gain. Each LNTA output feeds a 4-phase passive current-mode mixer and
 and a resistor network adds the CG and CS outputs with the polarity that cancels the CG
 device's noise. A production trim sets the CG-to-CS weight. All circuits are hand-written
 ngspice netlists sized from gm/ID tables of nfet_01v8 and pfet_01v8, and a short gdstk
-script draws the LNTA core, whose extraction every bench simulates.
+script draws the LNTA core, whose extraction every bench simulates. The gate resistance
+of each RF device, which neither the kit's models nor the extraction hold, is a resistor
+in the netlist above it.
 
 ```
             pad 200 fF                     +-||- CG mixer -+-- TIA CG-I --+            combiner
@@ -147,10 +149,10 @@ machine's Python 3.11.
 
 | Block | File | Contents |
 |---|---|---|
-| lnta_core | `circuits/lnta_core.spice`, drawn by `layout/lnta_core.py` | CG device in a deep n-well, cascoded CS device split about it, poly loads |
-| lnta | `circuits/lnta.spice` | core, RFIN DC return sink, CG gate and CS gate bias, C_eq, output DC blocks |
+| lnta_core | `circuits/lnta_core.spice`, drawn by `layout/lnta_core.py` | CG device in a deep n-well, CS device of 160 fingers of 5 um and its cascode split about it on metal2 to metal4 buses, poly loads |
+| lnta | `circuits/lnta.spice` | core, the gate resistances of its devices, RFIN DC return sink, CG gate and CS gate bias, C_eq, output DC blocks |
 | canceller | `circuits/canceller.spice` | 5 bits plus sign per axis, PMOS pairs with balancing sinks |
-| mixer | `circuits/mixer.spice` | four NMOS switches and LO drivers; 25 ohm switches on the CG side, 15 ohm on the CS side |
+| mixer | `circuits/mixer.spice` | four NMOS switches with their gate resistance, and LO drivers; 25 ohm switches on the CG side, 15 ohm on the CS side |
 | tia | `circuits/tia.spice` | two-stage Miller OTA with CMFB (`tia`), CS and trimmed CG versions |
 | combiner | `circuits/combiner.spice` | 0.5 kOhm poly arms, CS polarity swapped |
 | bias | `circuits/bias.spice` | constant-gm beta multiplier, start-up, mirrors, baseband common mode |
