@@ -91,10 +91,13 @@ says how each figure was made:
   ngspice has no periodic noise analysis, so the noise figure is an estimate.
 - M: the model of gain and noise (``peplex/model.py``), with its parameters taken from
   block simulations at the same corner.
+- E (rc): the LNTA core extracted with resistance as well, against the same deck on its
+  schematic (``signoff/lnta_core_rc.toml``).
 
-Every figure in the tables comes from CI 8967b65, the run of ``bash .ci/run`` on commit
-8967b65 on a clean clone with an empty HOME. The curves come from ``make plots``, and
-each names its commit.
+Every figure in the tables comes from CI 44b252e, the run of ``bash .ci/run`` on commit
+44b252e on a clean clone with an empty HOME. The gain rows are taken at the trim code
+that the production trim's search finds at each corner (8 at tt, 11 at ss, 2 at ff).
+The curves come from ``make plots``, and each names its commit.
 
 .. list-table:: Specification rows
    :header-rows: 1
@@ -110,91 +113,91 @@ each names its commit.
      - Status
    * - Conversion gain, -60 dBm to the I output
      - at least 20 dB
-     - 24.62
-     - 25.08
-     - 23.51
+     - 24.60
+     - 25.41
+     - 22.21
      - E
-     - CI 8967b65
+     - CI 44b252e
      - met
    * - S11, worst over 0.4 to 1.0 GHz
      - at most -7 dB
-     - -9.60
-     - -9.41
-     - -9.30
+     - -9.47
+     - -9.26
+     - -9.24
      - E
-     - CI 8967b65
+     - CI 44b252e
      - met
    * - DSB noise figure
      - at most 7 dB
-     - 6.93
-     - 7.07
-     - 7.01
+     - 6.98
+     - 7.15
+     - 7.20
      - E+M
-     - CI 8967b65
+     - CI 44b252e
      - unmet at ss and ff, 85 C
    * - CG-noise rejection after trim
      - at least 15 dB
-     - 29.5
-     - 36.2
-     - 25.5
+     - 28.3
+     - 28.5
+     - 23.9
      - E
-     - CI 8967b65
+     - CI 44b252e
      - met
    * - CG-noise rejection, five mismatch samples at tt
      - at least 15 dB
-     - 24.5
+     - 26.4
      -
      -
      - E
-     - CI 8967b65
+     - CI 44b252e
      - met
    * - Leakage rejection, canceller on against off
      - at least 20 dB
-     - 35.6
-     - 33.3
+     - 35.7
+     - 33.7
      - 30.5
      - E
-     - CI 8967b65
+     - CI 44b252e
      - met
    * - Power, canceller on
      - at most 55 mW
-     - 49.6
+     - 49.4
      -
      -
      - E
-     - CI 8967b65
+     - CI 44b252e
      - met (judged at tt)
    * - Tone gain with the leakage cancelled
      - at least 20 dB
-     - 24.63
-     - 25.08
-     - 23.50
+     - 24.61
+     - 25.47
+     - 22.17
      - E
-     - CI 8967b65
+     - CI 44b252e
      - met
    * - TIA differential phase margin
      - at least 45 deg
-     - 75.2
      - 75.1
-     - 76.0
+     - 75.0
+     - 75.8
      - E
-     - CI 8967b65
+     - CI 44b252e
      - met
    * - TIA common-mode phase margin
      - at least 45 deg
-     - 75.0
-     - 76.1
-     - 74.4
+     - 74.9
+     - 76.0
+     - 74.3
      - E
-     - CI 8967b65
+     - CI 44b252e
      - met
    * - Bias start-up time
      - at most 10 us
-     - 0.79
+     - 0.78
      - 1.16
      - 0.47
      - E
-     - CI 8967b65
+     - CI 44b252e
      - met
    * - Bias start-up level, final over intended current
      - 0.95 to 1.05
@@ -202,42 +205,43 @@ each names its commit.
      - 1.00
      - 1.00
      - E
-     - CI 8967b65
+     - CI 44b252e
      - met
    * - Model against transistors, conversion gain
      - at most 1 dB
-     - 0.50
-     - 0.23
-     - 0.88
+     - 0.35
+     - 0.03
+     - 0.87
      - M, E
-     - CI 8967b65
+     - CI 44b252e
      - met
    * - Effective out-of-band IIP3 under cancellation (stretch)
      - at least +10 dBm
-     - +3.4
+     - +3.3
      - -1.3
-     - +9.96
+     - +10.3
      - M
-     - CI 8967b65
-     - unmet, gates nothing
+     - CI 44b252e
+     - unmet at tt and ss, gates nothing
    * - Canceller noise-figure penalty (stretch)
      - at most 1 dB
-     - 0.98
-     - 0.89
-     - 1.12
+     - 0.97
+     - 0.87
+     - 1.08
      - M
-     - CI 8967b65
+     - CI 44b252e
      - unmet at ff, gates nothing
    * - S11 of the LNTA alone, core drawn (lnta_core)
      - at most -7 dB
-     - -9.60
-     - -9.41
-     - -9.30
+     - -9.47
+     - -9.26
+     - -9.24
      - E
-     - CI 8967b65
+     - CI 44b252e
      - met
 
-The project adds rows of its own, all met in CI 8967b65:
+The project adds rows of its own, all met in CI 44b252e except the CS-path row of the
+resistance check, which stays pending:
 
 .. list-table:: Project rows
    :header-rows: 1
@@ -251,7 +255,7 @@ The project adds rows of its own, all met in CI 8967b65:
      - Source
    * - CG and CS TIA output common mode settled after supply ramps
      - at most 10 us
-     - 0.79
+     - 0.78
      - 1.16
      - 0.47
      - E
@@ -270,22 +274,40 @@ The project adds rows of its own, all met in CI 8967b65:
    * - CG current settled within 1% after CEN rises
      - at most 1 us
      - 0.131
-     - 0.195
-     - 0.135
+     - 0.192
+     - 0.134
      - E
    * - CG current settled within 1% after a 16-unit code bit toggles
      - at most 1 us
-     - 0.178
-     - 0.229
-     - 0.182
+     - 0.177
+     - 0.228
+     - 0.190
      - E
+   * - CS current, core extracted with resistance against the schematic (%)
+     - at most 2%
+     - 0.65
+     - 0.50
+     - 1.05
+     - E (rc)
+   * - CS-path signal at 525 MHz, the same comparison (dB), unmet
+     - at most 0.2 dB
+     - 0.35
+     - 0.32
+     - 0.42
+     - E (rc)
+   * - Spread of the CS finger currents, resistance extracted (%)
+     - at most 2%
+     - 0.68
+     - 0.61
+     - 0.77
+     - E (rc)
 
 Noise figure
 ------------
 
 The noise figure misses 7 dB at 85 C at the ss and ff corners and meets it everywhere
 else. The table gives every point (E+M) and, at each corner's own temperature, the
-model's figure beside it (M), all from CI 8967b65.
+model's figure beside it (M), all from CI 44b252e.
 
 .. list-table::
    :header-rows: 1
@@ -297,32 +319,32 @@ model's figure beside it (M), all from CI 8967b65.
      - 85 C
      - Model at the corner's temperature
    * - tt
-     - 5.29
-     - 6.19
-     - 6.93
-     - 5.93 (27 C)
+     - 5.40
+     - 6.25
+     - 6.98
+     - 5.99 (27 C)
    * - ss
-     - 5.42
-     - 6.34
-     - 7.07
-     - 5.19 (-40 C)
+     - 5.48
+     - 6.40
+     - 7.15
+     - 5.25 (-40 C)
    * - ff
-     - 5.33
-     - 6.19
-     - 7.01
-     - 6.67 (85 C)
+     - 5.59
+     - 6.33
+     - 7.20
+     - 6.83 (85 C)
 
-The model reads 0.23 to 0.34 dB below the nf bench. It counts the sources of equation (9)
-of "Low-Noise Active Cancellation of Transmitter Leakage and Transmitter Noise in
+The model reads 0.23 to 0.37 dB below the nf bench at each corner's own temperature. It counts the sources of equation
+(9) of "Low-Noise Active Cancellation of Transmitter Leakage and Transmitter Noise in
 Broadband Wireless Receivers for FDD/Co-Existence" (Section III-B), the loads, the
-switches, the DC return sink and the canceller, but not the bias networks, the cascode
-or the gate resistances.
+switches, the mixers' harmonic shunt, the DC return sink, the canceller and the gate
+resistances of the CG and CS devices, but not the bias networks or the cascode.
 
 After the antenna, the largest shares of the noise at 525 MHz are the canceller at its
-test code (0.69 to 0.77 of the antenna's noise), the CS device, the TIAs (0.44 to 0.68)
-and the DC return sink. With the canceller off the model gives 4.30 to 5.55 dB, so
-the canceller costs 0.89 to 1.12 dB. Its class-A cells are the first lever for a later
-revision.
+test code (0.69 to 0.77 of the antenna's noise), the CS device, the TIAs (0.52 to 0.70),
+the CG mixer switches over the harmonics and the DC return sink. With the canceller off
+the model gives 4.38 to 5.75 dB, so the canceller costs 0.87 to 1.08 dB. Its class-A
+cells are the first lever for a later revision.
 
 Cross-modulation
 ----------------
@@ -333,7 +355,7 @@ leakage tones down to their spacing at RFIN, where the CS device's second-order 
 mixes that beat with an in-band jammer (the second-order term of equation (12) of
 "Low-Noise Active Cancellation of Transmitter Leakage and Transmitter Noise in Broadband
 Wireless Receivers for FDD/Co-Existence", Section III-C). The effective out-of-band IIP3
-follows from equation (13) of the same paper. It is -1.3 to +9.96 dBm over the corners,
+follows from equation (13) of the same paper. It is -1.3 to +10.35 dBm over the corners,
 against the stretch goal of +10 dBm.
 
 Across the band
@@ -349,8 +371,27 @@ away from the 500 MHz trim, so the CG device's noise is cancelled less. At 1 GHz
 500 MHz parameters, stays 0.3 to 0.6 dB above the transistors on gain and 0.25 to
 0.27 dB below the nf bench on noise figure at the three points.
 
+Drawn core
+----------
+
+The LNTA core is drawn and every bench above simulates its capacitance-only extraction.
+Its devices are written one instance a finger, as extracted, and their gate resistance,
+which neither the kit's models nor the extraction hold, is a resistor in the LNTA
+netlist: 26.8 ohm for the CG device (10 fingers of 8.5 um), 1.23 ohm for the CS device
+(160 fingers of 5 um) and 3.15 ohm for its cascode (64 fingers of 5 um). The CS bias
+replica is drawn in the core with the CS device's fingers and strips. Extracted with
+resistance as well, the core carries 0.50 to 1.05% less CS current than its schematic
+and passes 0.32 to 0.42 dB less CS-path signal at 525 MHz (CI 44b252e, E (rc)). The path figure
+misses the project's 0.2 dB, because of the drawn capacitance and the source strips'
+own resistance.
+
 Curves
 ------
+
+The gain and noise curves, S11, the leakage phase sweep and the trim curve come from
+``make plots`` on the core as first drawn (commit 88894f3) and were not made again for
+the redrawn core, whose CI figures above differ from that core's by less than 0.2 dB in
+S11 and gain at tt.
 
 .. figure:: gain_nf.png
 
@@ -378,4 +419,7 @@ Curves
 
 .. figure:: lnta_core.png
 
-   The drawn LNTA core, 64.7 by 50.2 um (``make layout``).
+   The drawn LNTA core, 65.6 by 53.2 um (``make layout``). The CS device's 160 fingers of
+   5 um and its cascode sit in eight rows either side of the CG device's deep n-well, the
+   CS bias replica below it, and metal3 and metal4 planes (outlined) carry vss, dcs and
+   vdd.

@@ -108,8 +108,8 @@ AC trim outside the bank at ss, 85 C
    redrawn core moved the balance by up to two codes (8, 10 and 11 at tt against 8, 8
    and 9). The CS TIA's R_F went from 0.69 to 0.66 kOhm with C_F from 3.86 to 4.03 pF,
    which keeps its pole, and the search now runs from code 1 (ff, -40 C) to 14 (ss,
-   85 C). The production trim in cgnr lands at 1 at ff, also in the five mismatch samples
-   there (0 and 1).
+   85 C). The production trim in cgnr lands at 1 at ff, and at 0 and 1 in five mismatch
+   samples there (``signoff sim`` of cgnr at ff with its samples).
 
 Mixer and TIA
 -------------
@@ -229,6 +229,38 @@ Test code without refinement
    7.01 dB (ff), with canceller shares of 0.74, 0.72 and 0.77 (``signoff sim`` of nf at
    each corner, on the code of commit 01d577d). The nf row stays unmet at ss and ff.
 
+The nine points with the redrawn core
+   With the core redrawn, the gate resistances in the netlists, the CS TIA's R_F at
+   0.66 kOhm and the canceller at its refined test code, CI 44b252e gives the figures
+   below (dB). The canceller holds 0.69 to 0.77 of the antenna's noise at every point and
+   the TIAs and combiner 0.52 to 0.70. The largest RF contributors over the harmonics
+   (shares of the antenna's noise, from the nf bench's listing) are the CS device (0.52 to
+   0.67), the CG mixer switches (0.23 to 0.61, most at ss and 85 C, where the trim code
+   is highest), R_CG (0.18 to 0.23), the DC return sink (0.16 to 0.24) and the canceller's
+   16-unit I cell (0.14 to 0.20). Against the first drawn core at 85 C the figures moved by
+   +0.05 dB (tt), +0.08 dB (ss) and +0.19 dB (ff). The nf row stays unmet at ss and ff,
+   85 C, and the canceller's second cut is the next lever.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - -40 C
+        - 27 C
+        - 85 C
+      * - tt
+        - 5.40
+        - 6.25
+        - 6.98
+      * - ss
+        - 5.48
+        - 6.40
+        - 7.15
+      * - ff
+        - 5.59
+        - 6.33
+        - 7.20
+
 Canceller
 ---------
 
@@ -329,8 +361,8 @@ Model gain 1.0 dB above the transistors at ff
    the signal's harmonics back into the drain load and the switch, where they are
    dissipated, which costs what a shunt R_sh = 4 g / (1 - 4 g) (|Z_load| + R_switch),
    g = 2/pi^2, beside the reflected baseband impedance would. With it the model reads
-   23.08 dB at ff, and the error is 0.35 dB (tt), 0.02 dB (ss) and 0.87 dB (ff), from
-   ``signoff sim`` of the model bench at each corner. R_sh takes |Z_load| at the RF
+   23.08 dB at ff, and the error is 0.35 dB (tt), 0.03 dB (ss) and 0.87 dB (ff) in
+   CI 44b252e. R_sh takes |Z_load| at the RF
    frequency, although the CG drain's load is lower at the odd harmonics, where C_eq
    shorts it.
 

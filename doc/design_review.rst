@@ -227,15 +227,16 @@ that made them.
      - rx and leak took the gain at TRIM 8 rather than at the part's trimmed code.
      - minor
      - Both run the production trim's search on AC readings of the LNTA's own currents,
-       as nf does, and print the code (2 at ff against 8 before, which takes the gain at
-       ff from 23.5 to 22.2 dB).
+       as nf does, and print the code. At ff it is 2, where the gain is 22.2 dB, against
+       23.5 dB at code 8 in CI 8967b65.
      - ``rx`` and ``leak`` at every corner.
    * - R27
      - The README's per-bench CPU table did not add up to the run's own total and left
        out a bench.
      - minor
-     - The table lists every bench of every configuration, each run's figure from the
-       final CI run, and their sum is the total stated.
+     - The table lists every bench and fault of every configuration with its CPU minutes
+       from one CI run, and a last row gives the rest of each configuration's total
+       (extraction, DRC, LVS and signoff's own work), so that the rows add up to it.
      - The README's CPU table.
    * - C1
      - Slow transistors with fast passives, cold (ss, 1.71 V, -40 C, low res and cap), and

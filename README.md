@@ -25,69 +25,88 @@ bias: beta multiplier + start-up --> every block; TRIM[3:0] --> CG TIA R_F and C
 
 ## Results
 
-Figures from the CI run of commit 8967b65 on 2026-12-20 (`bash .ci/run` on a clean
-clone with an empty HOME), where `signoff run signoff/peplex.toml` ended SIGNOFF OPEN and
-`signoff run signoff/lnta_core.toml` ended SIGNOFF PASS. Every transistor figure comes
-from ngspice with the LNTA core extracted from its layout (capacitance only) and the
-other blocks on their schematics with estimated wire loads. The noise figure is an
-estimate from .noise folded over the 4-phase mixer's harmonics by the model, and the
-model's rows come from the model bench. Each column gives the worst value at that
-corner, over its temperatures where the row names them, and over the five mismatch
-samples for the mismatch row. `doc/datasheet.rst` has the same figures and the curves.
+Figures from the CI run of commit 44b252e on 2026-12-20 (`bash .ci/run` on a clean
+clone with an empty HOME), where `signoff run signoff/peplex.toml` ended SIGNOFF OPEN,
+`signoff run signoff/lnta_core.toml` ended SIGNOFF PASS and `signoff run
+signoff/lnta_core_rc.toml` ended SIGNOFF OPEN. Every transistor figure comes from
+ngspice with the LNTA core extracted from its layout (capacitance only) and the other
+blocks on their schematics with estimated wire loads and the gate resistance of their
+RF devices. The noise figure is an estimate from .noise folded over the 4-phase mixer's
+harmonics by the model, and the model's rows come from the model bench. Each column gives
+the worst value at that corner, over its temperatures where the row names them, and over
+the five mismatch samples for the mismatch row. `doc/datasheet.rst` has the same figures
+and the curves.
 
 | Row | Limit | tt | ss | ff | Worst at | Status |
 |---|---|---|---|---|---|---|
-| gain, conversion gain to the I output | at least 20 dB | 24.62 | 25.08 | 23.51 | ff | met |
-| s11, worst from 0.4 to 1.0 GHz | at most -7 dB | -9.60 | -9.41 | -9.30 | ff | met |
-| nf, DSB noise figure at -40, 27 and 85 C | at most 7 dB | 6.93 | 7.07 | 7.01 | ss, 85 C | unmet, pending |
-| cg_rejection, CG-noise rejection after trim | at least 15 dB | 29.5 | 36.2 | 25.5 | ff | met |
-| cg_rejection_mismatch, five samples | at least 15 dB | 24.5 | | | tt, sample 1 | met |
-| leak_rejection, canceller on against off | at least 20 dB | 35.6 | 33.3 | 30.5 | ff | met |
-| power, canceller on | at most 55 mW | 49.6 | | | tt | met |
-| duplex_typical, tone gain with the leakage cancelled | at least 20 dB | 24.63 | | | tt | met |
-| duplex, the same at every corner | at least 20 dB | 24.63 | 25.08 | 23.50 | ff | met |
-| tia_dm_stability, differential phase margin | at least 45 deg | 75.2 | 75.1 | 76.0 | ss, 85 C | met |
-| tia_cm_stability, common-mode phase margin | at least 45 deg | 75.0 | 76.1 | 74.4 | ff, -40 C | met |
-| bias_startup_time | at most 10 us | 0.79 | 1.16 | 0.47 | ss, -40 C | met |
+| gain, conversion gain to the I output | at least 20 dB | 24.60 | 25.41 | 22.21 | ff | met |
+| s11, worst from 0.4 to 1.0 GHz | at most -7 dB | -9.47 | -9.26 | -9.24 | ff | met |
+| nf, DSB noise figure at -40, 27 and 85 C | at most 7 dB | 6.98 | 7.15 | 7.20 | ff, 85 C | unmet, pending |
+| cg_rejection, CG-noise rejection after trim | at least 15 dB | 28.3 | 28.5 | 23.9 | ff | met |
+| cg_rejection_mismatch, five samples | at least 15 dB | 26.4 | | | tt, sample 5 | met |
+| leak_rejection, canceller on against off | at least 20 dB | 35.7 | 33.7 | 30.5 | ff | met |
+| power, canceller on | at most 55 mW | 49.4 | | | tt | met |
+| duplex_typical, tone gain with the leakage cancelled | at least 20 dB | 24.61 | | | tt | met |
+| duplex, the same at every corner | at least 20 dB | 24.61 | 25.47 | 22.17 | ff | met |
+| tia_dm_stability, differential phase margin | at least 45 deg | 75.1 | 75.0 | 75.8 | ss, 85 C | met |
+| tia_cm_stability, common-mode phase margin | at least 45 deg | 74.9 | 76.0 | 74.3 | ff, -40 C | met |
+| bias_startup_time | at most 10 us | 0.78 | 1.16 | 0.47 | ss, -40 C | met |
 | bias_startup_level | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | | met |
-| model_agreement, model against the receiver transient | at most 1 dB | 0.50 | 0.23 | 0.88 | ff | met |
-| iip3_effective, stretch (model) | at least +10 dBm | +3.4 | -1.3 | +9.96 | ss | unmet, gates nothing |
-| canceller_nf_penalty, stretch (model) | at most 1 dB | 0.98 | 0.89 | 1.12 | ff | unmet at ff, gates nothing |
-| lnta_s11, S11 of the extracted LNTA (lnta_core configuration) | at most -7 dB | -9.60 | -9.41 | -9.30 | ff | met |
+| model_agreement, model against the receiver transient | at most 1 dB | 0.35 | 0.03 | 0.87 | ff | met |
+| iip3_effective, stretch (model) | at least +10 dBm | +3.3 | -1.3 | +10.3 | ss | unmet at tt and ss, gates nothing |
+| canceller_nf_penalty, stretch (model) | at most 1 dB | 0.97 | 0.87 | 1.08 | ff | unmet at ff, gates nothing |
+| lnta_s11, S11 of the extracted LNTA (both core configurations) | at most -7 dB | -9.47 | -9.26 | -9.24 | ff | met |
 
-The noise figure meets 7 dB at -40 and 27 C at every corner and at 85 C at tt, and
-misses it at 85 C at ss and ff after the three attempts recorded in
-`doc/design_notes.rst`. The model's own figure is 5.93 dB (tt, 27 C), 5.19 dB (ss,
--40 C) and 6.67 dB (ff, 85 C), 0.23 to 0.34 dB below the nf bench at the same points,
-because it leaves out the bias networks, the cascode and the gate resistances.
+The trim moves with the corner, and rx and leak take the gain at the code that the
+production trim's search finds there (8 at tt, 11 at ss and 2 at ff), which is why the
+gain at ff is 1.3 dB below the figure at code 8. The noise figure meets 7 dB at -40 and
+27 C at every corner and at 85 C at tt, and misses it at 85 C at ss and ff after the
+three attempts recorded in `doc/design_notes.rst`. With the core redrawn, every RF
+device's gate resistance in the netlist and the canceller on during the trim, it moved
+by +0.05 to +0.19 dB at 85 C. The canceller's second cut is the next lever. The model's
+own figure is 5.99 dB (tt, 27 C), 5.25 dB (ss, -40 C) and 6.83 dB (ff, 85 C),
+0.23 to 0.37 dB below the nf bench at the same points, because it leaves out the bias
+networks and the cascode.
 
 Two limits of the design lie outside the locked rows, and both stand in
-`signoff/pending`. With the 500 MHz trim code the noise figure reaches 7.01 dB at LO
+`signoff/pending`. With the 500 MHz trim code the noise figure reached 7.01 dB at LO
 1.0 GHz at tt and 27 C. And over the leakage's phase the canceller's Q axis runs out
 between 240 and 270 degrees, where -20 dBm of leakage is cancelled by only 13.4 to
 17.7 dB at RFIN (AC, tt), against 22 to 45 dB at other phases. Both come from
-`make plots` and are in `doc/datasheet.rst`.
+`make plots` on the core as first drawn and were not run again on this one.
 
 The project adds rows of its own:
 
 | Row | Limit | tt | ss | ff | Worst at | Status |
 |---|---|---|---|---|---|---|
-| tia_startup_cg, CG TIA output common mode settled | at most 10 us | 0.79 | 1.16 | 0.47 | ss, -40 C | met |
-| tia_startup_cs, CS TIA output common mode settled | at most 10 us | 0.79 | 1.16 | 0.47 | ss, -40 C | met |
+| tia_startup_cg, CG TIA output common mode settled | at most 10 us | 0.78 | 1.16 | 0.47 | ss, -40 C | met |
+| tia_startup_cs, CS TIA output common mode settled | at most 10 us | 0.78 | 1.16 | 0.47 | ss, -40 C | met |
 | canceller_tail_headroom, least V_DS - V_DSsat | at least 0 V | 0.080 | 0.047 | 0.107 | ss | met |
 | canceller_pair_headroom, least V_DS - V_DSsat | at least 0 V | 0.297 | 0.493 | 0.100 | ff | met |
-| canceller_enable_settling, CG current within 1% after CEN rises | at most 1 us | 0.131 | 0.195 | 0.135 | ss | met |
-| canceller_code_settling, CG current within 1% after a 16-unit bit toggles | at most 1 us | 0.178 | 0.229 | 0.182 | ss | met |
+| canceller_enable_settling, CG current within 1% after CEN rises | at most 1 us | 0.131 | 0.192 | 0.135 | ss | met |
+| canceller_code_settling, CG current within 1% after a 16-unit bit toggles | at most 1 us | 0.177 | 0.228 | 0.190 | ss | met |
+| rc_cs_current, CS current, core extracted with resistance against the schematic | at most 2% | 0.65 | 0.50 | 1.05 | ff | met |
+| rc_cs_path, CS-path signal at 525 MHz, the same comparison | at most 0.2 dB | 0.35 | 0.32 | 0.42 | ff | unmet, pending |
+| rc_cs_finger_spread, spread of the 160 CS finger currents, resistance extracted | at most 2% | 0.68 | 0.61 | 0.77 | ff | met |
 
-The drawn core is 64.7 by 50.2 um (3244 um2). Three faults are planted, each a patch
-that the sign-off applies to a copy, and CI 8967b65 caught all three. The TIA's Miller
-capacitors drawn a tenth as wide took the common-mode margin to 17.0 degrees. The CG
-device drawn without its deep n-well shorted RFIN to the substrate, which LVS refused.
-The DC return sink's source wired to VSS, which shorts its degeneration, took S11 to
--3.1 to -3.5 dB. That fault also moves the model. Run on its own at tt on the code of
-commit 0236d69, it took the model's NF from 5.93 to 11.9 dB and its gain from 25.1 to
-18.7 dB, against 16.8 dB from the receiver transient. Peplex has no logic, so it has no
-RTL, no OpenROAD flow and no logic fault.
+The three rc rows come from `benches/rcheck.py` in `signoff/lnta_core_rc.toml`, which
+extracts the core with resistance and compares it with the same deck on the schematic
+core. The receiver's benches stay on the capacitance-only extraction. The CS path loses
+0.32 to 0.42 dB there, of which about 0.19 dB is the drawn capacitance that the
+capacitance-only extraction carries too, and the rest the source strips' own diffusion
+and licon resistance, which no routing removes (`doc/design_notes.rst`, Drawn core).
+
+The drawn core is 65.6 by 53.2 um (3488 um2). Four faults are planted, each a patch
+that the sign-off applies to a copy, and CI 44b252e caught all four. The TIA's Miller
+capacitors drawn a tenth as wide took the common-mode margin to 17.1 degrees. The DC
+return sink's source wired to VSS, which shorts its degeneration, took S11 to -3.1 to -3.5 dB.
+That fault also moves the model. Run on its own at tt on the code of commit 0236d69, it
+took the model's NF from 5.93 to 11.9 dB and its gain from 25.1 to 18.7 dB, against
+16.8 dB from the receiver transient. The CG device drawn without its deep n-well
+shorted RFIN to the substrate, which LVS refused. The via1 and via2 of one CS half's
+source bus left out, so that its sources reach vss through metal1 and the tap walls,
+took the CS finger spread to 18.1 to 21.5% with resistance extracted. Peplex has no logic, so
+it has no RTL, no OpenROAD flow and no logic fault.
 
 ## Sign-off
 
@@ -97,35 +116,35 @@ line reads SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN at
 and every row that is not met, and every part not built yet, stands in `signoff/pending`
 with its reason, which CI prints.
 
-CI 8967b65 took 1595 s of wall time for `signoff run signoff/peplex.toml` and 15 s for
-`signoff run signoff/lnta_core.toml` on an 8-thread machine, four simulations at a time
-(`-j 4`). They used 101.3 and 0.7 CPU minutes, against the 100 that keep the whole run
-inside 120 minutes on a 2-core machine, so the CPU budget is missed by 2 minutes and
-stands in `signoff/pending`. The same benches vary with the machine's load from day to
-day: an hour earlier the CI run of d4a4420 took 134.4 CPU minutes for the receiver, with
-a cgnr run at 8.4 CPU minutes against 5.8 here. The model bench adds 7.7, and the changes
-made to pay for it (rx reads after 20 ns, cgnr's two extra transients at ss dropped,
-nf's code solve in its own deck) saved about 5.
+CI 44b252e ran the three configurations two simulations at a time (`-j 2`) on this
+8-core machine. `signoff run signoff/peplex.toml` took 2492 s of wall time and
+80.7 CPU minutes, `signoff/lnta_core.toml` 23 s and 0.7, and
+`signoff/lnta_core_rc.toml` 289 s and 8.9, so 90.3 CPU minutes in all
+against the 100 that keep the whole run inside 120 minutes on a 2-core machine. The
+totals are those that `/usr/bin/time` printed in `.ci/run`, user and system time
+together. A command bench prints its own CPU minutes, simulators included, and the rest
+of each configuration's total, its decks, faults on decks, extraction and signoff's own
+work, stands in one row, so the table adds up to the totals.
 
-| Bench | Kind | What it runs | Runs | CPU minutes |
-|---|---|---|---|---|
-| rx | command | code solve from AC at RFIN, operating point, one 60 ns receiver transient with the -60 dBm tone | 3 | 4.3 |
-| s11 | deck | AC from 0.4 to 1.0 GHz, pad, canceller at full scale, each mixer with one phase on | 3 | 0.2 |
-| nf | command | code solve and refinement in the LNTA deck, .noise of the LNTA and canceller at RF harmonics and of the TIAs, folded by the model | 9 | 5.5 |
-| cgnr | command | production trim through the simulated tester, then one transient with the two current tones | 8 | 46.3 |
-| leak | command | leakage alone, both axes, solve, refinement, the duplex run, and the one-cell canceller deck | 3 | 22.5 |
-| stab | deck | loop gains of the CG TIA at TRIM 0 and 15 and of the CS TIA behind the LNTA and the mixers, differential and common mode | 6 | 2.5 |
-| start | deck | supply ramps of 1 us and 1 ms with the bias, one CG and one CS TIA | 6 | 5.6 |
-| enable | command | CEN and then the 16-unit bits stepped at the test code with the LO static, 10 us | 3 | 1.9 |
-| model | command | the model's block simulations (LNTA deck, TIA deck, power sweeps) and one 60 ns receiver transient | 3 | 7.7 |
-| faults | deck | stab on the Miller-width patch, s11 on the sink patch | 6 and 3 | 6.7 in all |
-| lnta_s11 | deck | `benches/s11.sp` in the lnta_core configuration, after its DRC, LVS and extraction | 3 | 0.7 in all |
+| Configuration | Bench | Kind | What it runs | Runs | CPU minutes |
+|---|---|---|---|---|---|
+| peplex | cgnr | command | code solve in the LNTA deck, production trim through the simulated tester with the canceller on, then one transient with the two current tones | 8 | 37.6 |
+| peplex | enable | command | CEN and then the 16-unit bits stepped at the test code with the LO static, 10 us | 3 | 1.3 |
+| peplex | leak | command | code solve and AC trim search, leakage alone, both axes, solve, refinement, the duplex run, and the one-cell canceller deck | 3 | 16.1 |
+| peplex | model | command | the model's block simulations (LNTA deck, TIA deck, power sweeps) and one 60 ns receiver transient | 3 | 6.0 |
+| peplex | nf | command | code solve and refinement in the LNTA deck, AC trim search, .noise of the LNTA and canceller at RF harmonics and of the TIAs, folded by the model | 9 | 5.3 |
+| peplex | rx | command | code solve and AC trim search in the LNTA and TIA decks, operating point, one 60 ns receiver transient with the -60 dBm tone | 3 | 4.9 |
+| peplex | s11, stab, start, the faults on stab and s11, extraction and signoff's own work | deck | the decks' runs (3, 6 and 6, and 6 and 3 under the faults), the core's extraction, DRC and LVS | | 9.5 |
+| lnta_core | lnta_s11, the deep n-well fault, extraction and signoff's own work | deck | `benches/s11.sp` on the core's extraction (3 runs), DRC, LVS and the fault's LVS | | 0.7 |
+| lnta_core_rc | rcheck | command | operating point and AC at 525 MHz of the LNTA with the core extracted with resistance, and again with the schematic core | 3 | 2.4 |
+| lnta_core_rc | fault cs_source_vias_left_out | command | rcheck on the source-via patch | 3 | 2.1 |
+| lnta_core_rc | lnta_s11, extraction and signoff's own work | deck | `benches/s11.sp` on the core extracted with resistance (3 runs), DRC, LVS and the extraction | | 4.4 |
+| all | | | | | 90.3 |
 
-The command benches print their own CPU minutes, simulators included. A deck's figure is
-the span of its run folder's files, each run being one ngspice thread. The 8 runs of
-cgnr are one a corner and five mismatch samples at tt. A run costs less CPU time when
-fewer runs share the machine: rx at tt took 2.2 CPU minutes run alone here, against 2.8
-with six runs beside it.
+CI 44b252e's `.ci/run` took 49 minutes of wall time in all. Before the CI signed off two
+runs at a time, the CI run of 61d5479 ran four at a time and took 102.6 CPU minutes for
+nearly the same benches, with cgnr at 5.9 CPU minutes a run against 4.7 here, so the
+machine's sharing, not only the benches, sets the figure.
 
 ## Getting started
 
@@ -140,7 +159,8 @@ under `$PDK_ROOT`), two commands do all the set-up and run the work:
 `make layout` draws the LNTA core into `build/gds/lnta_core.gds` and its picture into
 `doc/lnta_core.png`. `make plots` runs the datasheet's sweeps at tt and draws its plots
 into `doc/` (about 40 CPU minutes). `bash .ci/run` is what CI runs: the packages,
-`make test`, `make layout`, `signoff run` on each configuration in `signoff/`, and the
+`make test`, `make layout`, `signoff run` on each configuration in `signoff/` (the
+receiver, the drawn core, and the drawn core extracted with resistance), and the
 pending list. `make signoff` runs the sign-off of the receiver alone. From PyPI the
 project takes pytest, gdstk and matplotlib (`requirements.txt`); NumPy comes with the
 machine's Python 3.11.
@@ -163,7 +183,8 @@ out-of-band IIP3 from one corner's block figures. Its noise figure is the
 noise-cancelling expression of "Low-Noise Active Cancellation of Transmitter Leakage and
 Transmitter Noise in Broadband Wireless Receivers for FDD/Co-Existence" (Section III-B,
 equation (9)), with complex transfers at each band that the 4-phase mixer folds onto
-baseband and the canceller's noise at RFIN, where ours injects. Its triple beat is
+baseband, the mixer's harmonic shunt (R_sh of a 4-phase passive mixer) and the
+canceller's noise at RFIN, where ours injects. Its triple beat is
 equation (12) of Section III-C and its IIP3 equation (13). The model bench writes the
 parameters it used to `model_parameters.json` in its run folder. The nf bench folds with
 the same code.
