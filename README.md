@@ -58,8 +58,8 @@ and the curves.
 | lnta_s11, S11 of the extracted LNTA (both core configurations) | at most -7 dB | -9.47 | -9.26 | -9.24 | ff | met |
 
 The trim moves with the corner, and rx and leak take the gain at the code that the
-production trim's search finds there (8 at tt, 11 at ss and 2 at ff), which is why the
-gain at ff is 1.3 dB below the figure at code 8. The noise figure meets 7 dB at -40 and
+production trim's search finds there (8 at tt, 11 at ss and 2 at ff). At ff that costs
+0.9 dB against code 8, which gave 23.09 dB in a model bench run at ff on commit 61d5479. The noise figure meets 7 dB at -40 and
 27 C at every corner and at 85 C at tt, and misses it at 85 C at ss and ff after the
 three attempts recorded in `doc/design_notes.rst`. With the core redrawn, every RF
 device's gate resistance in the netlist and the canceller on during the trim, it moved
@@ -96,17 +96,17 @@ core. The receiver's benches stay on the capacitance-only extraction. The CS pat
 capacitance-only extraction carries too, and the rest the source strips' own diffusion
 and licon resistance, which no routing removes (`doc/design_notes.rst`, Drawn core).
 
-The drawn core is 65.6 by 53.2 um (3488 um2). Four faults are planted, each a patch
-that the sign-off applies to a copy, and CI 44b252e caught all four. The TIA's Miller
+The drawn core is 65.6 by 53.2 um (3488 um2). Four faults are planted, each a patch that
+the sign-off applies to a copy, and CI 44b252e caught all four. The TIA's Miller
 capacitors drawn a tenth as wide took the common-mode margin to 17.1 degrees. The DC
-return sink's source wired to VSS, which shorts its degeneration, took S11 to -3.1 to -3.5 dB.
-That fault also moves the model. Run on its own at tt on the code of commit 0236d69, it
-took the model's NF from 5.93 to 11.9 dB and its gain from 25.1 to 18.7 dB, against
-16.8 dB from the receiver transient. The CG device drawn without its deep n-well
+return sink's source wired to VSS, which shorts its degeneration, took S11 to -3.1 to
+-3.5 dB. That fault also moves the model. Run on its own at tt on the code of commit
+0236d69, it took the model's NF from 5.93 to 11.9 dB and its gain from 25.1 to 18.7 dB,
+against 16.8 dB from the receiver transient. The CG device drawn without its deep n-well
 shorted RFIN to the substrate, which LVS refused. The via1 and via2 of one CS half's
 source bus left out, so that its sources reach vss through metal1 and the tap walls,
-took the CS finger spread to 18.1 to 21.5% with resistance extracted. Peplex has no logic, so
-it has no RTL, no OpenROAD flow and no logic fault.
+took the CS finger spread to 18.1 to 21.5% with resistance extracted. Peplex has no
+logic, so it has no RTL, no OpenROAD flow and no logic fault.
 
 ## Sign-off
 
