@@ -8,8 +8,8 @@ xd1 lo1 d1 vdd vss mixer_driver wdrv={wdrv}
 xd2 lo2 d2 vdd vss mixer_driver wdrv={wdrv}
 xd3 lo3 d3 vdd vss mixer_driver wdrv={wdrv}
 
-* gate resistance: fingers of 3 um contacted at both ends, wsw/3 of them, R_sh 48 ohm/sq,
-* so 48 x 3 / (12 x 0.15 x wsw/3) = 240/wsw ohm (5.7 ohm CG side, 3.4 ohm CS side)
+* gate resistance of the switches as they are to be drawn, wsw/3 fingers of 3 um contacted at
+* both ends: 48 x 3 / (12 x 0.15 x wsw/3) = 240/wsw ohm (5.7 ohm CG side, 3.4 ohm CS side)
 rg0 d0 g0 {240/wsw}
 rg1 d1 g1 {240/wsw}
 rg2 d2 g2 {240/wsw}
