@@ -48,8 +48,8 @@ CS source return through metal1 tap walls
    metal4 vss plane over the devices, brought out at three points. The CG source, the
    cascode drains and the load heads moved to metal2 to metal4 buses in the same way. The
    drops at 8 mA and 2 mA fell from 31 to 1.4 mV on vss, 4.5 to 2.7 mV on rfin and 14 to
-   4.9 mV on ncas. The rc check then gives 2.41% less current and 0.45 dB less CS-path
-   signal at tt, 2.13% and 0.42 dB at ss and 2.79% and 0.50 dB at ff, which is still above
+   4.9 mV on ncas. The rc check on that core (commit a1a1d31) gives 2.41% less current
+   and 0.45 dB less CS-path signal at tt, 2.13% and 0.42 dB at ss and 2.79% and 0.50 dB at ff, which is still above
    the project's 2% and 0.2 dB.
 
 Device form in the schematic
@@ -82,7 +82,8 @@ Attempt 3: the CS bias replica drawn in the core
    by both fingers, as on all but the end strips of the CS rows, and reaches the metal4 vss
    plane through its own metal2 rail and metal3 plate. Its gate and drain are new ports of
    the core, csrep and csrepd, on metal2 at the bottom edge; the cell stays 65.6 x 53.2 um.
-   The rc check gives 0.65%, 0.50% and 1.05% less CS current at tt, ss and ff, so
+   The rc check gives 0.65%, 0.50% and 1.05% less CS current at tt, ss and ff (CI
+   44b252e), so
    ``rc_cs_current`` is met, and 0.35, 0.32 and 0.42 dB less CS-path signal, so
    ``rc_cs_path`` stays pending. The finger spread is 0.68, 0.61 and 0.77%, and the
    planted fault still takes it to 19.9% at tt. The current still lost is the drop in the

@@ -5,10 +5,10 @@ The plan was reviewed before design by reading and hand calculation, and a secon
 reading of the plan added two cases (S1, S2). The first cut was reviewed once it had
 landed (R14 to R21), and the blocks' shortest benches were then run at corners that
 cross the locked ones (C1 to C3). The built design, with the core drawn and the model in
-place, was reviewed once more (R22 to R27). Each finding below names the case that fails, how
-serious it is, what was done, and the run that now shows it. Figures quoted here come
-from the schematic unless the extracted core is named, and name the bench and corner
-that made them.
+place, was reviewed once more (R22 to R27). Each finding below names the case that
+fails, how serious it is, what was done, and the run that now shows it. Figures quoted
+here come from the schematic unless the extracted core is named, and name the bench and
+corner that made them.
 
 .. list-table::
    :header-rows: 1
@@ -188,16 +188,17 @@ that made them.
    * - R22
      - The CS device's 8 mA returned through 0.41 um metal1 tap walls. Extracted with
        resistance, the core at tt carried 5.71 mA against 7.96 mA and gave 4.56 dB less
-       CS-path signal, which the capacitance-only extraction hid.
+       CS-path signal (rcheck at tt on the core of 00809cc), which the capacitance-only
+       extraction hid.
      - serious
      - Core redrawn with metal2 rails on every row of fingers, metal3 plates over each CS
        half and a metal4 vss plane brought out at three points, and the same for rfin,
-       dcs, dcg and vdd. The rc check now gives 2.1 to 2.8% and 0.42 to 0.50 dB at the
-       three corners, which still misses the project's 2% and 0.2 dB. The rest is the
+       dcs, dcg and vdd. The rc check then gave 2.1 to 2.8% and 0.42 to 0.50 dB at the
+       three corners (``signoff sim`` of rcheck on a1a1d31), which still misses the project's 2% and 0.2 dB. The rest is the
        strips' own diffusion and licon resistance and the drawn capacitance (design
        notes, Drawn core). The CS bias replica, now drawn in the core with the CS
        device's strips, carries the same source resistance and brings the current to
-       0.50 to 1.05%; the CS path still loses 0.32 to 0.42 dB.
+       0.50 to 1.05%, while the CS path still loses 0.32 to 0.42 dB (CI 44b252e).
      - ``rcheck`` in ``signoff/lnta_core_rc.toml`` at every corner: rows
        ``rc_cs_current``, ``rc_cs_path`` (pending) and ``rc_cs_finger_spread``, with the
        planted fault ``cs_source_vias_left_out``.
@@ -227,16 +228,17 @@ that made them.
      - rx and leak took the gain at TRIM 8 rather than at the part's trimmed code.
      - minor
      - Both run the production trim's search on AC readings of the LNTA's own currents,
-       as nf does, and print the code. At ff it is 2, where the gain is 22.2 dB, against
-       23.5 dB at code 8 in CI 8967b65.
+       as nf does, and print the code. At ff it is 2, where the gain is 22.2 dB in
+       CI 44b252e, against 23.5 dB at code 8 in CI 8967b65.
      - ``rx`` and ``leak`` at every corner.
    * - R27
      - The README's per-bench CPU table did not add up to the run's own total and left
        out a bench.
      - minor
-     - The table lists every bench and fault of every configuration with its CPU minutes
-       from one CI run, and a last row gives the rest of each configuration's total
-       (extraction, DRC, LVS and signoff's own work), so that the rows add up to it.
+     - The table gives each command bench's own CPU minutes from one CI run (44b252e),
+       and for each configuration one row with the rest of its total (decks, faults on
+       decks, extraction, DRC, LVS and signoff's own work), so that the rows add up to
+       the totals that the run printed.
      - The README's CPU table.
    * - C1
      - Slow transistors with fast passives, cold (ss, 1.71 V, -40 C, low res and cap), and

@@ -229,8 +229,8 @@ def trim_curve(env, folder):
     # canceller at its test code
     codes = range(1 << trim.BITS)
     readings = {}
-    code = cgnr.canceller_code(env, folder / "trim_curve")
-    with Session(cgnr.deck(env, code), folder / "trim_curve", name="cgnr") as session:
+    canceller = cgnr.canceller_code(env, folder / "trim_curve")
+    with Session(cgnr.deck(env, canceller), folder / "trim_curve", name="cgnr") as session:
         tester = cgnr.simulated_tester(session)
         for code in codes:
             tester.set_trim(code)
