@@ -1,4 +1,4 @@
-Peplex canceller, one unit cell per axis over a replica cycle, on the LNTA's RFIN
+Peplex canceller, one cell of each bank over a replica cycle, on the LNTA's RFIN
 .include ../circuits/bias.spice
 .include ../circuits/lnta_core.spice
 .include ../circuits/lnta.spice
@@ -15,7 +15,7 @@ xpl1 ibp_t1 ibp_t1 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd
 xpl2 ibp_t2 ibp_t2 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.6 ps=28.6
 xpl3 ibp_t3 ibp_t3 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.6 ps=28.6
 
-* code +1 on both axes, then -1 on both axes
+* code +1 on both axes (I+ and Q+ banks), then -1 on both (I- and Q-, all three stages on)
 vcen cen 0 {vdd}
 vcis cis 0 {sign*vdd}
 vcqs cqs 0 {sign*vdd}
@@ -46,17 +46,20 @@ rcg outcg 0 25
 rcs outcs 0 15
 
 .control
-save v(rfin) v(xdut.xi0.xstack.t1) v(xdut.xi0.xstack.t2) v(xdut.xi0.s1) v(xdut.xi0.s2)
-+ v(xdut.xq0.xstack.t1) v(xdut.xq0.xstack.t2) v(xdut.xq0.s1) v(xdut.xq0.s2)
-+ v(xdut.xi0.xstack.ns) v(xdut.xq0.xstack.ns)
-+ @m.xdut.xi0.xstack.xmt1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xi0.xstack.xmt2.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xi0.xstack.xmn.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xi0.xstack.xmf.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xq0.xstack.xmt1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xq0.xstack.xmt2.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xq0.xstack.xmn.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xq0.xstack.xmf.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xi0.xstack.xms.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xq0.xstack.xms.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_margin = 10
-let pair_margin = 10
-let sink_margin = 10
+save v(rfin) v(xdut.d90) v(xdut.d180) v(xdut.d270)
++ v(xdut.xip.xu0.psrc) v(xdut.xip.xu0.nsrc) v(xdut.xqp.xu0.psrc) v(xdut.xqp.xu0.nsrc)
++ v(xdut.xim.xu0.psrc) v(xdut.xim.xu0.nsrc) v(xdut.xqm.xu0.psrc) v(xdut.xqm.xu0.nsrc)
++ v(xdut.xint1.src) v(xdut.xint2.src) v(xdut.xint3.src)
++ @m.xdut.xip.xu0.xmp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xip.xu0.xmn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xqp.xu0.xmp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xqp.xu0.xmn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xim.xu0.xmp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xim.xu0.xmn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xqm.xu0.xmp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xqm.xu0.xmn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xint1.xmn.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xint2.xmn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xint3.xmn.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xint1.xmp.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xint2.xmp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xint3.xmp.msky130_fd_pr__pfet_01v8[vdsat]
+let p_margin = 10
+let n_margin = 10
+let stage_margin = 10
 let rfin_least = 10
 foreach polarity 0 1
   alterparam sign = $polarity
@@ -67,21 +70,30 @@ foreach polarity 0 1
     echo "cell1: transient returned too few points"
     quit 1
   end
-  foreach axis i q
-    let tail_near = v(xdut.x{$axis}0.xstack.t1) - v(xdut.x{$axis}0.s1) - abs(@m.xdut.x{$axis}0.xstack.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
-    let tail_far = v(xdut.x{$axis}0.xstack.t2) - v(xdut.x{$axis}0.s2) - abs(@m.xdut.x{$axis}0.xstack.xmt2.msky130_fd_pr__pfet_01v8[vdsat])
-    let pair_near = v(xdut.x{$axis}0.s1) - v(rfin) - abs(@m.xdut.x{$axis}0.xstack.xmn.msky130_fd_pr__pfet_01v8[vdsat])
-    let pair_far = v(xdut.x{$axis}0.s2) - abs(@m.xdut.x{$axis}0.xstack.xmf.msky130_fd_pr__pfet_01v8[vdsat])
-    let sink = v(rfin) - v(xdut.x{$axis}0.xstack.ns) - abs(@m.xdut.x{$axis}0.xstack.xms.msky130_fd_pr__nfet_01v8[vdsat])
-    let tail_margin = min(tail_margin, min(vecmin(tail_near), vecmin(tail_far)))
-    let pair_margin = min(pair_margin, min(vecmin(pair_near), vecmin(pair_far)))
-    let sink_margin = min(sink_margin, vecmin(sink))
+  * the enabled banks' halves
+  if $polarity = 0
+    let p_half = min(vecmin(v(xdut.xip.xu0.psrc) - v(rfin) - abs(@m.xdut.xip.xu0.xmp.msky130_fd_pr__pfet_01v8[vdsat])), vecmin(v(xdut.xqp.xu0.psrc) - v(rfin) - abs(@m.xdut.xqp.xu0.xmp.msky130_fd_pr__pfet_01v8[vdsat])))
+    let n_half = min(vecmin(v(rfin) - v(xdut.xip.xu0.nsrc) - abs(@m.xdut.xip.xu0.xmn.msky130_fd_pr__nfet_01v8[vdsat])), vecmin(v(rfin) - v(xdut.xqp.xu0.nsrc) - abs(@m.xdut.xqp.xu0.xmn.msky130_fd_pr__nfet_01v8[vdsat])))
+  else
+    let p_half = min(vecmin(v(xdut.xim.xu0.psrc) - v(rfin) - abs(@m.xdut.xim.xu0.xmp.msky130_fd_pr__pfet_01v8[vdsat])), vecmin(v(xdut.xqm.xu0.psrc) - v(rfin) - abs(@m.xdut.xqm.xu0.xmp.msky130_fd_pr__pfet_01v8[vdsat])))
+    let n_half = min(vecmin(v(rfin) - v(xdut.xim.xu0.nsrc) - abs(@m.xdut.xim.xu0.xmn.msky130_fd_pr__nfet_01v8[vdsat])), vecmin(v(rfin) - v(xdut.xqm.xu0.nsrc) - abs(@m.xdut.xqm.xu0.xmn.msky130_fd_pr__nfet_01v8[vdsat])))
+  end
+  let p_margin = min(p_margin, p_half)
+  let n_margin = min(n_margin, n_half)
+  * the running quadrature stages: the first always, all three at the negative signs
+  let stage_n = vecmin(v(xdut.d90) - abs(@m.xdut.xint1.xmn.msky130_fd_pr__nfet_01v8[vdsat]))
+  let stage_p = vecmin(v(xdut.xint1.src) - v(xdut.d90) - abs(@m.xdut.xint1.xmp.msky130_fd_pr__pfet_01v8[vdsat]))
+  let stage_margin = min(stage_margin, min(stage_n, stage_p))
+  if $polarity = 1
+    let stage_n = min(vecmin(v(xdut.d180) - abs(@m.xdut.xint2.xmn.msky130_fd_pr__nfet_01v8[vdsat])), vecmin(v(xdut.d270) - abs(@m.xdut.xint3.xmn.msky130_fd_pr__nfet_01v8[vdsat])))
+    let stage_p = min(vecmin(v(xdut.xint2.src) - v(xdut.d180) - abs(@m.xdut.xint2.xmp.msky130_fd_pr__pfet_01v8[vdsat])), vecmin(v(xdut.xint3.src) - v(xdut.d270) - abs(@m.xdut.xint3.xmp.msky130_fd_pr__pfet_01v8[vdsat])))
+    let stage_margin = min(stage_margin, min(stage_n, stage_p))
   end
   let rfin_least = min(rfin_least, vecmin(v(rfin)))
 end
-echo "tail_margin_v = $&tail_margin"
-echo "pair_margin_v = $&pair_margin"
-echo "sink_margin_v = $&sink_margin"
+echo "p_margin_v = $&p_margin"
+echo "n_margin_v = $&n_margin"
+echo "stage_margin_v = $&stage_margin"
 echo "rfin_least_v = $&rfin_least"
 .endc
 .end

@@ -45,6 +45,8 @@ TONE = open_circuit(-60)        # 0.632 mV; the available source voltage is half
 LEAK = open_circuit(-20)        # 63.2 mV
 REPLICA = open_circuit(-10)     # 0.2 V at the unterminated REPLICA pin
 LEAK_PHASE = 0.0                # leakage in phase with the replica
+# code of the known-code runs of a solve
+KNOWN = 16
 
 CODE_PINS = ["cis", "ci4", "ci3", "ci2", "ci1", "ci0", "cqs", "cq4", "cq3", "cq2", "cq1", "cq0"]
 TRIM_PINS = ["trim3", "trim2", "trim1", "trim0"]
@@ -219,26 +221,41 @@ def emit_cpu():
 
 
 def null_code(rfin, refine=False):
-    """Code that nulls the leakage, from AC readings rfin(code_i, code_q) at RFIN.
+    """Code that nulls the leakage, from AC readings rfin(code_i, code_q, signs) at RFIN.
 
-    Returns the code and the leakage at RFIN before and after. With refine, the residual
-    at the solved code is solved once more with the same axis responses, as the leak
-    bench does at baseband.
+    Returns the code and the leakage at RFIN before and after. Each sign of an axis has its
+    own bank and drive, so the zero and the axis response of every sign are read, and the
+    pair of banks whose solution keeps their signs is taken. signs, when given, sets the sign
+    pins of a zero code. With refine, the residual at the solved code is solved once more
+    with the same axis responses, as the leak bench does at baseband.
     """
-    base = rfin(0, 0)
-    units = solve.axis_responses([base], [rfin(16, 0)], [rfin(0, 16)], 16, 16)
-    code = solve.solve([base], *units)
+    zeros = {signs: rfin(0, 0, signs) for signs in solve.SIGNS}
+    unit_i = {sign: (rfin(sign * KNOWN, 0) - zeros[(sign, 1)]) / (sign * KNOWN) for sign in (1, -1)}
+    unit_q = {sign: (rfin(0, sign * KNOWN) - zeros[(1, sign)]) / (sign * KNOWN) for sign in (1, -1)}
+
+    def units_for(signs):
+        return np.array([unit_i[signs[0]]]), np.array([unit_q[signs[1]]])
+
+    code, signs = solve.quadrant(lambda signs: np.array([zeros[signs]]), units_for)
     if refine:
-        code = solve.refine(code, [rfin(*code)], *units)
-    return code, abs(base), abs(rfin(*code))
+        code = solve.refine(code, [rfin(*code)], *units_for(signs))
+    return code, abs(zeros[(1, 1)]), abs(rfin(*code))
+
+
+def sign_params(code_i, code_q, signs=None):
+    """Code pins, with the sign pins of a zero code set by signs."""
+    params = code_params(code_i, code_q)
+    if signs is not None:
+        params.update({"p_cis": int(signs[0] < 0), "p_cqs": int(signs[1] < 0)})
+    return params
 
 
 def ac_code(env, workdir, title="code solve from AC at RFIN", refine=False):
     """Leakage-test code from the canceller's small-signal responses at RFIN, 600 MHz."""
     deck = receiver(env, title, {"a_leak": LEAK, "a_rep": REPLICA, "p_cen": 1}, lo=False)
     with Session(deck, workdir, name="acsolve") as session:
-        def rfin(code_i, code_q):
-            set_params(session, code_params(code_i, code_q))
+        def rfin(code_i, code_q, signs=None):
+            set_params(session, sign_params(code_i, code_q, signs))
             session.command(f"ac lin 1 {F_LEAK:g} {F_LEAK:g}")
             out = session.command("print v(rfin)")
             match = re.search(r"v\(rfin\)\s*=\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)", out)

@@ -16,7 +16,7 @@ from peplex import solve, spice
 from peplex.session import Session
 from peplex.tone import db
 
-KNOWN = 16
+KNOWN = fe.KNOWN
 # 20 ns from the operating point gave the same solved and refined codes as 40 ns at tt, and
 # a first rejection of 30.51 against 30.55 dB
 SETTLE = fe.SIGNAL_SETTLE
@@ -40,17 +40,15 @@ def size(response):
     return float(np.sqrt(np.sum(np.abs(response) ** 2)))
 
 
-def main():
-    env = fe.environment()
-    workdir = fe.Path(env["dir"])
+def cancel_in_transient(env, workdir, name="leak"):
+    """Code solve, refinement and the duplex run at fe.LEAK_PHASE; returns the figures."""
     guess, trim_code = nf.receive_codes(env, workdir)
-    fe.emit("trim_code", trim_code)
     known_i = -KNOWN if guess[0] < 0 else KNOWN
     known_q = -KNOWN if guess[1] < 0 else KNOWN
     base = {"a_leak": fe.LEAK, "a_rep": fe.REPLICA, "a_rf": 0.0}
     base.update(fe.trim_params(trim_code))
     deck = fe.receiver(env, "leak code solve and duplex run", dict(base, **fe.code_params(0, 0, cen=0)))
-    with Session(deck, workdir, name="leak") as session:
+    with Session(deck, workdir, name=name) as session:
         time, waves, off, supply_off = run(session, dict(base, **fe.code_params(0, 0, cen=0)),
                                            extra=[OUTPUT_STAGE])
         # the transient starts from the operating point, so its first point is the bias
@@ -63,26 +61,39 @@ def main():
         final = solve.refine(first, residual, *units)
         time, waves, leakage, supply = run(session, dict(base, a_rf=fe.TONE, **fe.code_params(*final)))
         received = fe.tones(time, waves, fe.IQ, fe.F_IF, SETTLE, SETTLE + fe.SHORT_WINDOW)
+    return {"trim_code": trim_code, "stage": stage, "first": first, "final": final,
+            "first_rejection_db": db(size(off) / size(residual)),
+            "rejection_db": db(size(off) / size(leakage)),
+            "axis_angle_deg": abs(np.degrees(np.angle(units[1][0] / units[0][0]))),
+            "duplex_gain_db": db(abs(received[0]) / (fe.TONE / 2)),
+            "supply": supply, "supply_off": supply_off}
 
-    # one canceller cell over a replica cycle, at this corner
+
+def main():
+    env = fe.environment()
+    workdir = fe.Path(env["dir"])
+    result = cancel_in_transient(env, workdir)
+    fe.emit("trim_code", result["trim_code"])
+
+    # one cell of each bank over a replica cycle, at this corner
     margins = spice.figures(spice.run(fe.cell_deck(env, "cell1.sp"), workdir, name="cell1"))
-    for name in ("tail_margin_v", "pair_margin_v", "sink_margin_v"):
+    for name in ("p_margin_v", "n_margin_v", "stage_margin_v"):
         if name not in margins:
             raise fe.BenchError(f"the one-cell deck printed no {name}")
         fe.emit(f"cell_{name}", margins[name])
 
-    fe.emit("cs_tia_stage_peak", stage.max())
-    fe.emit("cs_tia_stage_least", stage.min())
-    fe.emit("first_code_i", first[0])
-    fe.emit("first_code_q", first[1])
-    fe.emit("first_rejection_db", db(size(off) / size(residual)))
-    fe.emit("code_i", final[0])
-    fe.emit("code_q", final[1])
-    fe.emit("axis_angle_deg", abs(np.degrees(np.angle(units[1][0] / units[0][0]))))
-    fe.emit("rejection_db", db(size(off) / size(leakage)))
-    fe.emit("duplex_gain_db", db(abs(received[0]) / (fe.TONE / 2)))
-    fe.emit("power_mw", supply * env["vdd"] * 1e3)
-    fe.emit("canceller_current_ma", (supply - supply_off) * 1e3)
+    fe.emit("cs_tia_stage_peak", result["stage"].max())
+    fe.emit("cs_tia_stage_least", result["stage"].min())
+    fe.emit("first_code_i", result["first"][0])
+    fe.emit("first_code_q", result["first"][1])
+    fe.emit("first_rejection_db", result["first_rejection_db"])
+    fe.emit("code_i", result["final"][0])
+    fe.emit("code_q", result["final"][1])
+    fe.emit("axis_angle_deg", result["axis_angle_deg"])
+    fe.emit("rejection_db", result["rejection_db"])
+    fe.emit("duplex_gain_db", result["duplex_gain_db"])
+    fe.emit("power_mw", result["supply"] * env["vdd"] * 1e3)
+    fe.emit("canceller_current_ma", (result["supply"] - result["supply_off"]) * 1e3)
     fe.emit_cpu()
     return 0
 

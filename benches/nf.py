@@ -24,6 +24,9 @@ SUFFIXES = (".id", ".1overf", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd",
 BASEBAND_BLOCKS = ("xtcgi.", "xtcgq.", "xtcsi.", "xtcsq.", "xcomb.", "xbias.")
 TIAS = ("xtcgi", "xtcgq", "xtcsi", "xtcsq")
 LISTED = 5
+# the band's top LO, run at these temperatures with the 500 MHz trim code
+BAND_TOP = 1.0e9
+BAND_TEMPERATURES = (27.0, 85.0)
 
 
 def totals(names):
@@ -107,8 +110,8 @@ def lnta_deck(env, code):
 
 def cancel(session, emit=True):
     """Leakage-test code from AC at RFIN with one refinement, and the leakage left at RFIN."""
-    def rfin(code_i, code_q):
-        fe.set_params(session, fe.code_params(code_i, code_q))
+    def rfin(code_i, code_q, signs=None):
+        fe.set_params(session, fe.sign_params(code_i, code_q, signs))
         session.command(f"ac lin 1 {fe.F_LEAK:g} {fe.F_LEAK:g}")
         return complex(*fe.read_complex(session, ["v(rfin)"])[0])
 
@@ -261,12 +264,10 @@ def rf_noise(session, gains):
     return densities, parts
 
 
-def main(trim_code=None):
-    """The noise figure; a given trim code (a part trimmed at another LO) skips the search."""
-    env = fe.environment()
-    workdir = fe.Path(env["dir"])
+def noise_figure(env, workdir, trim_code=None, emit=True):
+    """NF at fe.F_LO and its contributors; a given trim code skips the search."""
     with Session(lnta_deck(env, (0, 0)), workdir, name="nf_lnta") as session:
-        cancel(session)
+        cancel(session, emit)
         currents, sources = lnta_currents(session)
         trim_code, gains, tia_parts, tails, _ = baseband(env, workdir, sources, currents, trim_code)
         densities, rf_parts = rf_noise(session, gains)
@@ -277,6 +278,8 @@ def main(trim_code=None):
     weights = model.weights(max(HARMONICS))
     baseband_total = sum(tia_parts.values())
     factor = model.noise_factor(densities, source, baseband_total, env["temp"] + 273.15)
+    if not emit:
+        return factor, trim_code
 
     # contributors, as shares of the antenna's own noise at this temperature
     fundamental, folded = rf_shares(rf_parts, source_both, weights, core)
@@ -294,6 +297,27 @@ def main(trim_code=None):
     fe.emit("lnta_factor_rf", densities[(1, 1)] / source[1])
     fe.emit("tia_share", baseband_total / (model.CONVERSION ** 2 * source_both))
     fe.emit("tia_tail_min_ma", min(abs(current) for current in tails.values()) * 1e3)
+    return factor, trim_code
+
+
+def main(trim_code=None):
+    """The noise figure; a given trim code (a part trimmed at another LO) skips the search.
+
+    At 27 and 85 C the bench also runs LO 1.0 GHz with the code trimmed at 500 MHz, as a part
+    trimmed once runs at the top of the band; the canceller's code is solved at 600 MHz there
+    too.
+    """
+    env = fe.environment()
+    workdir = fe.Path(env["dir"])
+    _, trimmed = noise_figure(env, workdir, trim_code)
+    if trim_code is None and env["temp"] in BAND_TEMPERATURES:
+        saved = (fe.F_LO, fe.F_RF)
+        try:
+            fe.F_LO, fe.F_RF = BAND_TOP, BAND_TOP + fe.F_IF
+            factor, _ = noise_figure(env, workdir, trimmed, emit=False)
+        finally:
+            fe.F_LO, fe.F_RF = saved
+        fe.emit("nf_1ghz_db", model.figure_db(factor))
     fe.emit_cpu()
     return 0
 

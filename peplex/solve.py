@@ -68,6 +68,28 @@ def refine(code, residual, unit_i, unit_q):
     return clip(code[0] + step_i), clip(code[1] + step_q)
 
 
+SIGNS = ((1, 1), (-1, 1), (1, -1), (-1, -1))
+
+
+def quadrant(leakage_for, units_for):
+    """Integer code from the pair of banks whose signs its solution keeps.
+
+    Each sign of an axis has its own bank, so a solve is only valid for the banks of the
+    signs it returns.  leakage_for(signs) is the leakage with those banks at zero and
+    units_for(signs) their per-unit responses (per unit of signed code).  Of the pairs whose
+    solution keeps their signs, the one needing the smallest code is taken.
+    """
+    kept = []
+    for signs in SIGNS:
+        step_i, step_q = correction(leakage_for(signs), *units_for(signs))
+        if step_i * signs[0] > -0.5 and step_q * signs[1] > -0.5:
+            kept.append((abs(step_i) + abs(step_q), signs, (clip(step_i), clip(step_q))))
+    if not kept:
+        raise SolveError("no pair of banks keeps the signs of its own solution")
+    _, signs, code = min(kept)
+    return code, signs
+
+
 def pins(code_i, code_q):
     """Pin levels (0 or 1) for a signed code per axis; the sign pin is set for a negative code."""
     levels = {}

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from peplex.solve import SolveError, axis_responses, pins, refine, solve
+from peplex.solve import SolveError, axis_responses, pins, quadrant, refine, solve
 
 # A made-up linear chain: two outputs, axes 80 degrees apart
 UNIT_I = np.array([1.0 + 0.2j, -0.1 + 1.1j]) * 1e-3
@@ -64,3 +64,38 @@ def test_pins():
         pins(32, 0)
     with pytest.raises(SolveError):
         pins(1.5, 0)
+
+
+# four banks: each sign of an axis has its own drive, and the negative ones are turned
+BANKS = {(1, 1): (UNIT_I, UNIT_Q),
+         (-1, 1): (UNIT_I * np.exp(0.35j) * 1.2, UNIT_Q),
+         (1, -1): (UNIT_I, UNIT_Q * np.exp(-0.5j) * 0.8),
+         (-1, -1): (UNIT_I * np.exp(0.35j) * 1.2, UNIT_Q * np.exp(-0.5j) * 0.8)}
+
+
+def banked(code):
+    signs = (-1 if code[0] < 0 else 1, -1 if code[1] < 0 else 1)
+    unit_i, unit_q = BANKS[signs]
+    return unit_i * code[0] + unit_q * code[1]
+
+
+def test_quadrant_finds_the_banks_of_each_sign():
+    for target in [(12, 7), (-9, 14), (6, -11), (-15, -4)]:
+        leakage = -banked(target)
+        code, signs = quadrant(lambda signs: leakage, lambda signs: BANKS[signs])
+        assert code == target
+        assert signs == (1 if target[0] > 0 else -1, 1 if target[1] > 0 else -1)
+
+
+def test_quadrant_does_not_take_a_code_across_a_sign():
+    # solved on the positive banks alone this leakage wants a negative I code
+    leakage = -banked((-6, -13))
+    step = solve(leakage, *BANKS[(1, 1)])
+    assert step != (-6, -13)
+    assert quadrant(lambda signs: leakage, lambda signs: BANKS[signs])[0] == (-6, -13)
+
+
+def test_quadrant_with_no_consistent_pair_fails():
+    with pytest.raises(SolveError):
+        quadrant(lambda signs: np.array([1e-3, 1e-3]),
+                 lambda signs: (signs[0] * -UNIT_I, signs[1] * -UNIT_Q))
