@@ -20,15 +20,17 @@ KNOWN = fe.KNOWN
 # 20 ns from the operating point gave the same solved and refined codes as 40 ns at tt, and
 # a first rejection of 30.51 against 30.55 dB
 SETTLE = fe.SIGNAL_SETTLE
+# the runs without the 25 MHz tone read the 100 MHz leakage over two of its periods
+LEAK_WINDOW = 20e-9
 NODES = ["outip", "outin", "outqp", "outqn", "i(vdd)"]
 # second-stage NMOS of one side of the CS-I TIA
 OUTPUT_STAGE = "@m.xdut.xtcsi.xota.xcore.xmno1.msky130_fd_pr__nfet_01v8[id]"
 
 
-def run(session, params, extra=()):
+def run(session, params, extra=(), window=fe.SHORT_WINDOW):
     """One transient; 40 ns hold whole periods of the 100 MHz leakage and the 25 MHz tone."""
     fe.set_params(session, params)
-    stop = SETTLE + fe.SHORT_WINDOW
+    stop = SETTLE + window
     time, waves = fe.transient(session, stop, NODES + list(extra))
     leakage = fe.tones(time, waves, fe.IQ, fe.F_LEAK_IF, SETTLE, stop)
     inside = (time >= SETTLE) & (time <= stop)
@@ -50,14 +52,14 @@ def cancel_in_transient(env, workdir, name="leak"):
     deck = fe.receiver(env, "leak code solve and duplex run", dict(base, **fe.code_params(0, 0, cen=0)))
     with Session(deck, workdir, name=name) as session:
         time, waves, off, supply_off = run(session, dict(base, **fe.code_params(0, 0, cen=0)),
-                                           extra=[OUTPUT_STAGE])
+                                           extra=[OUTPUT_STAGE], window=LEAK_WINDOW)
         # the transient starts from the operating point, so its first point is the bias
         stage = np.abs(waves[OUTPUT_STAGE][time >= SETTLE]) / abs(waves[OUTPUT_STAGE][0])
-        _, _, with_i, _ = run(session, dict(base, **fe.code_params(known_i, 0)))
-        _, _, with_q, _ = run(session, dict(base, **fe.code_params(0, known_q)))
+        _, _, with_i, _ = run(session, dict(base, **fe.code_params(known_i, 0)), window=LEAK_WINDOW)
+        _, _, with_q, _ = run(session, dict(base, **fe.code_params(0, known_q)), window=LEAK_WINDOW)
         units = solve.axis_responses(off, with_i, with_q, known_i, known_q)
         first = solve.solve(off, *units)
-        _, _, residual, _ = run(session, dict(base, **fe.code_params(*first)))
+        _, _, residual, _ = run(session, dict(base, **fe.code_params(*first)), window=LEAK_WINDOW)
         final = solve.refine(first, residual, *units)
         time, waves, leakage, supply = run(session, dict(base, a_rf=fe.TONE, **fe.code_params(*final)))
         received = fe.tones(time, waves, fe.IQ, fe.F_IF, SETTLE, SETTLE + fe.SHORT_WINDOW)

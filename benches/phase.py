@@ -6,8 +6,8 @@ reads the leakage alone, the canceller alone at code 0 and at a known code on ea
 then solves each phase as the code solve does (positive banks for the signs, the banks of
 those signs for the solve, one refinement) and reads the canceller at each code it tries.
 The code that draws the most supply current is then run in transient on the whole
-receiver for the power, and at tt the leak bench's transient solve runs once at the worst
-phase.
+receiver for the power, and at tt the worst phase runs in transient at its code, canceller
+off and on, for the leakage at baseband.
 """
 
 import cmath
@@ -24,8 +24,9 @@ from peplex.tone import db
 
 PHASES = range(0, 360, 15)
 ANGLE_FREQUENCIES = (500e6, 1.1e9)
-# mid-scale trim for the power run, whose supply current the trim code does not move
-POWER_TRIM = 8
+# mid-scale trim for the receiver runs, whose supply and leakage the trim code hardly moves
+TRIM = 8
+SHORT = 20e-9
 
 
 def canceller_reader(session):
@@ -93,21 +94,39 @@ def sweep(env, workdir):
             rows.append((phase, code, rejection))
             print(f"phase {phase:3d} deg: code ({code[0]:+3d}, {code[1]:+3d}), rejection {rejection:.1f} dB")
 
-        currents = {code: supply_current(session, code) for code in {row[1] for row in rows}}
+        # the supply of the codes with the most cells, on each pair of signs, since the
+        # negative banks also run quadrature stages
+        candidates = {}
+        for _, code, _ in rows:
+            signs = (code[0] < 0, code[1] < 0)
+            if abs(code[0]) + abs(code[1]) > sum(map(abs, candidates.get(signs, (0, 0)))):
+                candidates[signs] = code
+        currents = {code: supply_current(session, code) for code in candidates.values()}
         angles = [math.degrees(cmath.phase(unit((0, fe.KNOWN), f) / unit((fe.KNOWN, 0), f)))
                   for f in ANGLE_FREQUENCIES]
     return rows, currents, angles
 
 
-def power_at(env, workdir, code, phase):
-    """Macro supply power in transient at a code, leakage at phase, replica on, LO running."""
+def receiver_runs(env, workdir, code, phase, leakage=False):
+    """Macro power at code, or with leakage the rejection at baseband, canceller off against on.
+
+    The leakage is at phase against the replica, and LO runs. The power is the supply's mean
+    over SHORT (10 LO periods and two of the 100 MHz leakage at baseband).
+    """
     fe.LEAK_PHASE = float(phase)
     params = dict(fe.code_params(*code), a_leak=fe.LEAK, a_rep=fe.REPLICA, a_rf=0.0)
-    params.update(fe.trim_params(POWER_TRIM))
-    with Session(fe.receiver(env, "phase: power at the code that draws the most", params), workdir,
-                 name="phase_power") as session:
-        _, _, _, supply = leak.run(session, params)
-    return supply * env["vdd"] * 1e3
+    params.update(fe.trim_params(TRIM))
+    with Session(fe.receiver(env, "phase: receiver at a code of the sweep", params), workdir,
+                 name="phase_receiver") as session:
+        if leakage:
+            _, _, off, _ = leak.run(session, dict(params, **fe.code_params(0, 0, cen=0)), window=leak.LEAK_WINDOW)
+            _, _, on, _ = leak.run(session, params, window=leak.LEAK_WINDOW)
+            return db(leak.size(off) / leak.size(on))
+        fe.set_params(session, params)
+        stop = fe.SIGNAL_SETTLE + SHORT
+        time, waves = fe.transient(session, stop, ["i(vdd)"])
+    inside = (time >= fe.SIGNAL_SETTLE) & (time <= stop)
+    return -np.trapezoid(waves["i(vdd)"][inside], time[inside]) / (time[inside][-1] - time[inside][0]) * env["vdd"] * 1e3
 
 
 def main():
@@ -119,7 +138,7 @@ def main():
     largest = max(max(abs(code[0]), abs(code[1])) for _, code, _ in rows)
     heaviest = max(currents, key=currents.get)
     heaviest_phase = next(phase for phase, code, _ in rows if code == heaviest)
-    power = power_at(env, workdir, heaviest, heaviest_phase)
+    power = receiver_runs(env, workdir, heaviest, heaviest_phase)
 
     fe.emit("worst_rejection_db", worst)
     fe.emit("worst_phase_deg", worst_phase)
@@ -133,11 +152,9 @@ def main():
     fe.emit("heaviest_code_q", heaviest[1])
     fe.emit("power_worst_code_mw", power)
     if env["corner"] == "tt":
-        fe.LEAK_PHASE = float(worst_phase)
-        result = leak.cancel_in_transient(env, workdir, name="phase_leak")
-        fe.emit("transient_code_i", result["final"][0])
-        fe.emit("transient_code_q", result["final"][1])
-        fe.emit("transient_rejection_db", result["rejection_db"])
+        # the leakage in transient at the worst phase, at the code the sweep found there
+        transient = receiver_runs(env, workdir, worst_code, worst_phase, leakage=True)
+        fe.emit("transient_rejection_db", transient)
     fe.emit_cpu()
     return 0
 

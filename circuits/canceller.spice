@@ -37,23 +37,35 @@ xcnf vgn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 * second and third stages run only while a sign pin calls for their phase.
 xint1 replica d90 vss vgp vdd vss canceller_integrator k=4 cl=1.85
 xint2 d90 d180 int2b vgp vdd vss canceller_integrator cl=0.27
-xint3 d180 d270 cqsb vgp vdd vss canceller_integrator cl=0.22
+xint3 d180 d270 cqsb vgp vdd vss canceller_integrator cl=0.18
 xnor1 int2b cis cqs vdd vss canceller_nor
 * The stages' load resistors make them lead by 5 to 8 degrees more than 90 at 500 MHz. 65 ohm
 * against the Q+ bank's 0.5 pF lags by as much at 500 MHz, and the sum stays within 15
 * degrees of quadrature from 0.5 to 1.1 GHz.
 xrq d90 dq sky130_fd_pr__res_generic_po w=2 l=6.2
 
-* sign
+* sign and bit enables
+* A bit enables its cells on both banks of its axis; the sign pin biases the other bank's gates
+* off, so that the cells need no logic of their own.
 xsi cisb cis vdd vss canceller_inv
 xsq cqsb cqs vdd vss canceller_inv
+xdi4 ei4b ei4 ci4 cen vdd vss canceller_enable
+xdi3 ei3b ei3 ci3 cen vdd vss canceller_enable
+xdi2 ei2b ei2 ci2 cen vdd vss canceller_enable
+xdi1 ei1b ei1 ci1 cen vdd vss canceller_enable
+xdi0 ei0b ei0 ci0 cen vdd vss canceller_enable
+xdq4 eq4b eq4 cq4 cen vdd vss canceller_enable
+xdq3 eq3b eq3 cq3 cen vdd vss canceller_enable
+xdq2 eq2b eq2 cq2 cen vdd vss canceller_enable
+xdq1 eq1b eq1 cq1 cen vdd vss canceller_enable
+xdq0 eq0b eq0 cq0 cen vdd vss canceller_enable
 
 * banks: a cell sinks current from RFIN as its drive rises, so a positive code on the I axis
 * takes the replica's phase away from RFIN
-xip rfin replica cen cisb ci4 ci3 ci2 ci1 ci0 vgp vgn vdd vss canceller_bank
-xim rfin d180 cen cis ci4 ci3 ci2 ci1 ci0 vgp vgn vdd vss canceller_bank
-xqp rfin dq cen cqsb cq4 cq3 cq2 cq1 cq0 vgp vgn vdd vss canceller_bank
-xqm rfin d270 cen cqs cq4 cq3 cq2 cq1 cq0 vgp vgn vdd vss canceller_bank
+xip rfin replica cisb cis ei4b ei3b ei2b ei1b ei0b ei4 ei3 ei2 ei1 ei0 vgp vgn vdd vss canceller_bank
+xim rfin d180 cis cisb ei4b ei3b ei2b ei1b ei0b ei4 ei3 ei2 ei1 ei0 vgp vgn vdd vss canceller_bank
+xqp rfin dq cqsb cqs eq4b eq3b eq2b eq1b eq0b eq4 eq3 eq2 eq1 eq0 vgp vgn vdd vss canceller_bank
+xqm rfin d270 cqs cqsb eq4b eq3b eq2b eq1b eq0b eq4 eq3 eq2 eq1 eq0 vgp vgn vdd vss canceller_bank
 .ends canceller
 
 * integrator: an NMOS into its load capacitance, self-biased through R_F
@@ -80,34 +92,30 @@ xcl out vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cl)} l={sqrt(500*cl)}
 .ends canceller_integrator
 
 * bank: one drive phase, 5 bits of 1 to 16 cells
-* The gates are AC-coupled from the drive, 1.8 pF against about 0.13 pF of gates, and biased
-* through 20 kOhm, whose noise the drive's low impedance shorts.
-.subckt canceller_bank out drive cen sel b4 b3 b2 b1 b0 vgp vgn vdd vss
+* The gates are AC-coupled from the drive, 1.8 pF against about 0.2 pF of gates, and biased
+* through 20 kOhm, whose noise the drive's low impedance shorts. While sel is low the bias
+* resistors go to the rails instead, which holds every cell of the bank off.
+.subckt canceller_bank out drive sel selb eb4 eb3 eb2 eb1 eb0 e4 e3 e2 e1 e0 vgp vgn vdd vss
 xcp drive gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcn drive gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrbp vgp gp vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrbn vgn gn vss sky130_fd_pr__res_high_po w=0.35 l=20
-xu0 out gp gn b0 cen sel vdd vss canceller_cell k=1
-xu1 out gp gn b1 cen sel vdd vss canceller_cell k=2
-xu2 out gp gn b2 cen sel vdd vss canceller_cell k=4
-xu3 out gp gn b3 cen sel vdd vss canceller_cell k=8
-xu4 out gp gn b4 cen sel vdd vss canceller_cell k=16
+xmpb pbias sel vgp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpo pbias sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnb nbias selb vgn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmno nbias selb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrbp pbias gp vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrbn nbias gn vss sky130_fd_pr__res_high_po w=0.35 l=20
+xu0 out gp gn eb0 e0 vdd vss canceller_cell k=1
+xu1 out gp gn eb1 e1 vdd vss canceller_cell k=2
+xu2 out gp gn eb2 e2 vdd vss canceller_cell k=4
+xu3 out gp gn eb3 e3 vdd vss canceller_cell k=8
+xu4 out gp gn eb4 e4 vdd vss canceller_cell k=16
 .ends canceller_bank
 
 * k unit cells: a degenerated PMOS and a degenerated NMOS in series at RFIN, both driven
 * The N half carries the P half's current, so no DC source at RFIN is idle, and both halves
 * transconduct. Each bit is one multi-finger device per half, drains shared between finger
 * pairs, so ad and pd follow 0.29 W (nf + 1) / (2 nf).
-.subckt canceller_cell out gp gn bit cen sel vdd vss params: k=1
-* enable: NAND of bit, CEN and sign
-xa1 enb bit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa2 enb cen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa3 enb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa4 enb bit na1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xa5 na1 cen na2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xa6 na2 sel vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xe en enb vdd vss canceller_inv
-
+.subckt canceller_cell out gp gn enb en vdd vss params: k=1
 * P half, 85 uA a unit at tt
 * 10 um a unit: 70 ohm, 2% of the degeneration
 xps ptop enb vdd vdd sky130_fd_pr__pfet_01v8 w={10*k} l=0.15 nf={k} ad={2.9*k} as={2.9*k} pd={20.6*k} ps={20.6*k}
@@ -128,6 +136,14 @@ xmn out gn nsrc vss sky130_fd_pr__nfet_01v8 w={4*k} l=0.18 nf={2*k}
 xrn nsrc nbot vss sky130_fd_pr__res_high_po w=1.41 l=10 m={k}
 xns nbot en vss vss sky130_fd_pr__nfet_01v8 w={3*k} l=0.15 nf={k} ad={0.87*k} as={0.87*k} pd={6.58*k} ps={6.58*k}
 .ends canceller_cell
+
+.subckt canceller_enable enb en bit cen vdd vss
+xa1 enb bit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa2 enb cen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa3 enb bit mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa4 mid cen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe en enb vdd vss canceller_inv
+.ends canceller_enable
 
 .subckt canceller_nor out a b vdd vss
 xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
