@@ -34,9 +34,11 @@ leak: tables
 rx: tables
 	signoff sim $(CONFIG) rx --corner tt
 
-# datasheet plots at tt, on the header and netlist of an s11 run
+# datasheet plots at tt, on the header and netlist of an s11 run, and the phase sweep at
+# every corner
 plots: venv tables
 	signoff sim $(CONFIG) s11 --corner tt --samples 0 --out build/plots/signoff
+	for corner in tt ss ff; do signoff sim $(CONFIG) phase --corner $$corner --samples 0 --out build/plots/phase_$$corner || exit 1; done
 	$(VENV)/bin/python doc/plots.py build/plots
 
 signoff: tables

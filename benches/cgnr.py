@@ -18,11 +18,14 @@ TEST_TONE = fe.open_circuit(-40)
 CURRENT = 10e-6
 IF_CG = 25e6
 IF_INPUT = 37.5e6
+# 40 ps of largest step gave the same trim code and rejection within 0.07 dB of 20 ps at tt,
+# for 13% less CPU time
+STEP = 40e-12
 
 
 def rejection(session, code):
     fe.set_params(session, dict(fe.trim_params(code), a_rf=0.0, a_cg=CURRENT, a_in=CURRENT))
-    time, waves = fe.transient(session, fe.SETTLE + fe.WINDOW, ["outip", "outin"])
+    time, waves = fe.transient(session, fe.SETTLE + fe.WINDOW, ["outip", "outin"], step=STEP)
     window = (fe.SETTLE, fe.SETTLE + fe.WINDOW)
     from_cg, from_input = (abs(fe.tones(time, waves, fe.IQ[:1], f, *window)[0]) for f in (IF_CG, IF_INPUT))
     return db(from_input / from_cg)
@@ -49,7 +52,7 @@ def canceller_code(env, workdir):
 
 def simulated_tester(session):
     return SpiceTester(session, [f"p_{pin}" for pin in fe.TRIM_PINS], fe.F_IF, fe.SIGNAL_SETTLE, fe.SHORT_WINDOW,
-                       ("tcgp", "tcgn"), ("tcsp", "tcsn"), fe.STEP)
+                       ("tcgp", "tcgn"), ("tcsp", "tcsn"), STEP)
 
 
 def main():

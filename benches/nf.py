@@ -264,10 +264,16 @@ def rf_noise(session, gains):
     return densities, parts
 
 
-def noise_figure(env, workdir, trim_code=None, emit=True):
-    """NF at fe.F_LO and its contributors; a given trim code skips the search."""
+def noise_figure(env, workdir, trim_code=None, emit=True, code=None):
+    """NF at fe.F_LO and its contributors, and the canceller's code.
+
+    A given trim code skips the search, and a given canceller code the solve.
+    """
     with Session(lnta_deck(env, (0, 0)), workdir, name="nf_lnta") as session:
-        cancel(session, emit)
+        if code is None:
+            code, _ = cancel(session, emit)
+        else:
+            fe.set_params(session, fe.code_params(*code))
         currents, sources = lnta_currents(session)
         trim_code, gains, tia_parts, tails, _ = baseband(env, workdir, sources, currents, trim_code)
         densities, rf_parts = rf_noise(session, gains)
@@ -279,7 +285,7 @@ def noise_figure(env, workdir, trim_code=None, emit=True):
     baseband_total = sum(tia_parts.values())
     factor = model.noise_factor(densities, source, baseband_total, env["temp"] + 273.15)
     if not emit:
-        return factor, trim_code
+        return factor, trim_code, code
 
     # contributors, as shares of the antenna's own noise at this temperature
     fundamental, folded = rf_shares(rf_parts, source_both, weights, core)
@@ -297,24 +303,24 @@ def noise_figure(env, workdir, trim_code=None, emit=True):
     fe.emit("lnta_factor_rf", densities[(1, 1)] / source[1])
     fe.emit("tia_share", baseband_total / (model.CONVERSION ** 2 * source_both))
     fe.emit("tia_tail_min_ma", min(abs(current) for current in tails.values()) * 1e3)
-    return factor, trim_code
+    return factor, trim_code, code
 
 
 def main(trim_code=None):
     """The noise figure; a given trim code (a part trimmed at another LO) skips the search.
 
     At 27 and 85 C the bench also runs LO 1.0 GHz with the code trimmed at 500 MHz, as a part
-    trimmed once runs at the top of the band; the canceller's code is solved at 600 MHz there
-    too.
+    trimmed once runs at the top of the band, and with the canceller at the same code, solved
+    for the 600 MHz leakage.
     """
     env = fe.environment()
     workdir = fe.Path(env["dir"])
-    _, trimmed = noise_figure(env, workdir, trim_code)
+    _, trimmed, code = noise_figure(env, workdir, trim_code)
     if trim_code is None and env["temp"] in BAND_TEMPERATURES:
         saved = (fe.F_LO, fe.F_RF)
         try:
             fe.F_LO, fe.F_RF = BAND_TOP, BAND_TOP + fe.F_IF
-            factor, _ = noise_figure(env, workdir, trimmed, emit=False)
+            factor, _, _ = noise_figure(env, workdir, trimmed, emit=False, code=code)
         finally:
             fe.F_LO, fe.F_RF = saved
         fe.emit("nf_1ghz_db", model.figure_db(factor))

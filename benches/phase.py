@@ -1,13 +1,8 @@
-"""Leakage phase sweep: the code solved and refined from AC at RFIN for 24 leakage phases.
+"""Leakage phase sweep: the code solved and refined from AC at RFIN at 24 leakage phases.
 
 AC is linear, so the leakage at RFIN at any phase is its reading at 0 degrees turned by the
-phase, and the canceller's output at a code does not depend on the leakage.  One session
-reads the leakage alone, the canceller alone at code 0 and at a known code on each bank,
-then solves each phase as the code solve does (positive banks for the signs, the banks of
-those signs for the solve, one refinement) and reads the canceller at each code it tries.
-The code that draws the most supply current is then run in transient on the whole
-receiver for the power, and at tt the worst phase runs in transient at its code, canceller
-off and on, for the leakage at baseband.
+phase, and the canceller's output at a code does not depend on the leakage. One session
+therefore serves every phase.
 """
 
 import cmath
@@ -119,7 +114,8 @@ def receiver_runs(env, workdir, code, phase, leakage=False):
     with Session(fe.receiver(env, "phase: receiver at a code of the sweep", params), workdir,
                  name="phase_receiver") as session:
         if leakage:
-            _, _, off, _ = leak.run(session, dict(params, **fe.code_params(0, 0, cen=0)), window=leak.LEAK_WINDOW)
+            off_params = dict(params, **fe.code_params(0, 0, cen=0))
+            _, _, off, _ = leak.run(session, off_params, window=leak.LEAK_WINDOW)
             _, _, on, _ = leak.run(session, params, window=leak.LEAK_WINDOW)
             return db(leak.size(off) / leak.size(on))
         fe.set_params(session, params)

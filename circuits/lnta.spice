@@ -79,10 +79,11 @@ xrc1 vdd casg vss sky130_fd_pr__res_high_po w=1.41 l=107.4
 xrc2 casg vss vss sky130_fd_pr__res_high_po w=1.41 l=281
 xccas casg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* CG phase equaliser: (R_CG || mixer) C_eq matches Rs C_RFIN; 2.3 pF from a sweep of the cgnr
-* bench at tt with the pad and the 800 um CS device (1.9 pF gave 25.6 dB, 2.3 pF 29.5 dB,
-* 2.7 pF 28.5 dB)
-xceq dcg vss sky130_fd_pr__cap_mim_m3_1 w=23.83 l=23.83 m=2
+* CG phase equaliser: (R_CG || mixer) C_eq matches Rs C_RFIN. 2.0 pF gives up some CG-noise
+* rejection for noise figure: with the canceller's second cut, 2.3 and 2.55 pF gave 24.6 and
+* 27.9 dB in cgnr at tt but 7.04 and 7.10 dB in nf at ss, 85 C, where 2.0 pF gives 6.92 dB
+* (and 21.4 dB of rejection at ff, trimmed to code 0)
+xceq dcg vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 m=2
 
 * output DC blocks, bottom plates on the mixer side: 27 pF CG, 79 pF CS
 xdbg dcg outcg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15

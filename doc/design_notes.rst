@@ -325,6 +325,103 @@ RFIN capacitance 1.2 pF
    -8.8 dB). Bits drawn as multi-finger devices with shared drains, L 0.18 near devices
    and narrower sinks brought it to 0.45 to 0.5 pF (S11 -10.9 dB).
 
+Canceller second cut
+--------------------
+
+The first cut met its leakage row at the one phase that the row names. Its Q cells took
+their lead from a capacitor against the pair's 1/gm, so its axes were 31 to 48 degrees apart
+(design review, R24), and it held 0.69 to 0.77 of the antenna's noise at its test code.
+The figures below come from ``signoff sim`` of the project's benches on the extracted core,
+at the commit named, unless a CI run is named.
+
+Four banks on four drive phases
+   Every bank is the same five bits of complementary cells. The replica drives the I+ bank,
+   and three integrators in a chain, each an NMOS into its load capacitance, give 90, 180
+   and 270 degrees for the Q+, I- and Q- banks. A cell's sign is then its bank, not a pair's
+   other gate, and no cell carries a tail. The phase bench gives 97.5 degrees between the
+   I+ and Q+ axes at 0.5 GHz and 81.9 at 1.1 GHz at tt (d65f339).
+
+Quadrature stages walked off at start
+   A stage self-biased through 300 kOhm set its gate's DC with a time constant of 0.3 us.
+   The first stage's rectified drive moved its output's DC by 0.3 V in the first 5 ns of a
+   transient, which the next stage's gate took through its input capacitor, and the second
+   and third stages sat at 1.6 V and 0.08 V for the whole 20 ns of the one-cell deck (stage
+   margin -0.31 V at tt). Each stage now has 7.2 kOhm per 0.43 mA to 0.75 V on its output,
+   which bounds the DC, and 10 kOhm of self-bias, which settles the gate in about 10 ns. The
+   margin is 0.18 V at tt and 0.04 V at ff.
+
+Axis angle 108 degrees at ff
+   The load resistors make a stage lead by up to 8 degrees more than 90 at 500 MHz, so the
+   angle between the I+ and Q+ axes reached 108.5 degrees at ff, 500 MHz. 150 ohm of poly in
+   front of the Q+ bank lags by about as much at 500 MHz and twice as much at 1.1 GHz, which
+   keeps the angle within 79 to 103 degrees at the three corners (canceller alone on the
+   LNTA's RFIN, AC at 0.5, 0.6 and 1.1 GHz).
+
+Code solve across a sign
+   Each sign of an axis has its own drive, so the responses of the two banks of an axis
+   differ by 20 to 37 degrees. The first phase sweep solved on the positive banks, then on
+   the banks of the solution's signs, and at ff it left 3.9 and 9.0 dB at 285 and 300
+   degrees, where the second solve crossed back over a sign. The solve now reads the zero
+   and the known-code response of every bank, and takes the pair of banks whose solution
+   keeps their signs (``peplex/solve.py``, ``quadrant``). The worst phase is then 25.4 dB at
+   tt, 29.9 dB at ss and 22.5 dB at ff (e15b199).
+
+Noise share
+   Attempt 1, the complementary cell: a PMOS and an NMOS in series at RFIN, each degenerated
+   by 0.22 to 0.25 V of res_high_po and both driven, so that the N half carries the P half's
+   current and every DC source at RFIN transconducts. The nf bench gives a canceller share
+   of 0.59 to 0.62 at tt, 0.61 to 0.62 at ss and 0.57 to 0.59 at ff (e15b199), against 0.69
+   to 0.77 for the first cut. The cells' own noise is 1.3 times 4kT G, because the N half's
+   channel noise at L 0.18 is 1.7 times 4kT g_m and its body effect takes a sixth of its
+   transconductance, and the replica's 50 ohm adds 0.09 at the test code. N halves at L 0.3
+   and 0.5 were worse, as their gate capacitance took more of the drive.
+   Attempt 2, the gate coupling capacitors doubled to 3.6 pF: the gates saw 0.93 of the
+   replica instead of 0.91, which took 2% off the share per unit of transconductance. Not
+   kept, for 14 pF of area.
+   Attempt 3, C_eq, which sets the CG path's phase against RFIN and with it the CG mixer
+   switch's share at the harmonics. With the second cut, cgnr at tt gave 24.6 dB of
+   CG-noise rejection at 2.3 pF and 27.9 dB at 2.55 pF, but nf at ss, 85 C gave 7.04 and
+   7.10 dB. At 2.0 pF nf gives 6.92 dB at ss, 85 C and 6.91 dB at ff, 85 C, and cgnr 21.4 dB
+   at ff, where the trim lands at code 0 with 0.23 dB left (``signoff sim`` on d65f339 with
+   that C_eq). C_eq is now 2.0 pF. The canceller's share stays near 0.6, against the 0.5
+   asked.
+
+Q correction at the test code
+   The I+ bank lags by 6 to 7 degrees at 600 MHz, so the test code takes 1 to 3 units of the
+   Q+ bank. With the first stage at the others' current its input-referred noise was about
+   1.5 kOhm, and two Q+ units added 0.05 to the share. The first stage now runs at four
+   times the current, which brings that to 0.01. The other two stages run only while a
+   sign pin calls for them, so at the test code their noise is off RFIN.
+
+DC left at RFIN
+   The N halves take their bias from a copy of a P half that feeds an N diode, and the
+   cells' currents follow RFIN through their output resistance. RFIN sits 0.22 V higher at ff
+   than at ss, so with the P halves at L 0.18 the DC left at RFIN at full scale on one axis
+   was +195 uA at ss and -143 uA at ff. P halves at L 0.25 and the copy at 1.13 times a P half
+   centre it at +136 uA (ss), -18 uA (tt) and -183 uA (ff). A level shift that put the N
+   diode's drain one V_GS below its gate met +61 and -49 uA, but only because the diode sat
+   in triode at ff, and a wider shift gave back +144 and -161 uA, so it was dropped. At full
+   scale this is 7 to 9% of the CG current, against the plan's 5%. At the test code it is
+   about half of that.
+
+Disabled cells
+   A disabled cell's floating sources keep its channels on to RFIN, whose thermal noise
+   reaches RFIN through the floating nodes' capacitance (0.03 of the share from the other
+   three banks). Pulling the sources to the far rails turned the devices on backwards at ff,
+   with 481 uA out of RFIN at code 0, and was dropped.
+
+Logic in every cell
+   A NAND of bit, CEN and sign and an inverter in each of the 20 bank bits made 160 of the
+   canceller's 266 transistors, and the whole-receiver transients took a fifth more CPU
+   time than with the first cut. A bit now enables its cells on both banks of its axis, and
+   the sign switches the other bank's gate bias resistors to the rails, which holds its
+   cells off. That leaves 60 gates' worth of transistors.
+
+RFIN capacitance
+   With four banks of 31 units, the canceller puts about 0.7 pF on RFIN, and the macro alone
+   has 2.75 pF at 525 MHz (s11 at tt, e15b199) against the 1.8 pF asked. S11 keeps 1.4 dB
+   of margin. The LNTA alone has about 2 pF, so the canceller cannot reach 1.8 pF by itself.
+
 Model
 -----
 

@@ -214,8 +214,13 @@ corner that made them.
      - The canceller's axes are 31 to 48 degrees apart, so it cannot reach every
        leakage phase, and the power row is judged at one code.
      - serious
-     - Not yet fixed. It is the canceller's second cut.
-     - ``leak-phase`` in ``signoff/pending``.
+     - The canceller's second cut drives four banks from the replica and from three
+       quadrature stages, so its I+ and Q+ axes are 90 +/- 15 degrees apart from 0.5 to
+       1.1 GHz, and the code solve takes the pair of banks whose signs its solution keeps.
+       The phase sweep solves and refines the code at 24 phases at every corner and runs
+       the macro in transient at the code that draws the most.
+     - phase sweep rows ``canceller_phase_rejection``, ``canceller_axis_angle`` and
+       ``canceller_power_worst_code``; fault ``quadrature_load_resistors_tenth``.
    * - R25
      - cgnr trimmed and measured the CG-noise rejection with the canceller off, while
        receive has it at its leakage-test code.

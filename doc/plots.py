@@ -31,6 +31,7 @@ SIZE = (5, 3.5)
 DPI = 100
 SOURCE = "extracted LNTA core, other blocks schematic"
 LEAK_PHASES = range(0, 360, 15)
+CORNERS = ("tt", "ss", "ff")
 LO_POINTS = (400e6, 500e6, 1000e6)
 # what a figure depends on, for the commit named in its footer
 INPUTS = ["circuits", "benches", "peplex", "layout", "signoff", "doc/plots.py", "Makefile"]
@@ -174,30 +175,31 @@ def s11(env, folder):
 
 
 # leakage rejection against phase
-def leak_phase(env, folder):
-    # Session writes its own .spiceinit into each folder, the one signoff's command benches
-    # run with, so signoff's is not copied here; Gear integration comes with the header.
-    rows = []
-    original = fe.LEAK_PHASE
-    try:
-        for phase in LEAK_PHASES:
-            fe.LEAK_PHASE = float(phase)
-            code, base, residual = fe.ac_code(env, folder / "leak_phase" / f"{phase:03d}", refine=True)
-            if residual <= 0:
-                raise PlotError(f"the residual at {phase} degrees is {residual}")
-            rows.append((phase, code[0], code[1], base, residual, 20 * math.log10(base / residual)))
-    finally:
-        fe.LEAK_PHASE = original
-    write_data(folder, "leak_phase", ["phase_deg", "code_i", "code_q", "base_v", "residual_v", "rejection_db"], rows)
+PHASE_LINE = re.compile(r"^phase\s+(\d+) deg: code \(\s*([-+]\d+),\s*([-+]\d+)\), rejection ([-+0-9.]+) dB$")
 
-    data = np.array(rows, dtype=float)
-    phase, rejection = data[:, 0], data[:, 5]
-    full = np.maximum(np.abs(data[:, 1]), np.abs(data[:, 2])) >= 31
+
+def phase_rows(log):
+    """(phase, code_i, code_q, rejection) of each line that the phase bench prints."""
+    if not log.is_file():
+        raise PlotError(f"{log} is missing; `make plots` runs the phase bench at each corner first")
+    rows = [tuple(float(value) for value in match.groups())
+            for line in log.read_text().splitlines() if (match := PHASE_LINE.match(line.strip()))]
+    if [int(row[0]) for row in rows] != list(LEAK_PHASES):
+        raise PlotError(f"{log} does not hold one line for each of the {len(LEAK_PHASES)} phases")
+    return rows
+
+
+# leakage rejection against phase, from the phase bench's run at each corner
+def leak_phase(env, folder):
     fig, axes = figure("Leakage rejection at RFIN, 600 MHz, refined code")
-    axes.plot(phase, rejection, "o-", color="C0", markersize=3.5, linewidth=1.2, label="code within range")
-    if full.any():
-        axes.plot(phase[full], rejection[full], "o", color="C3", markersize=5,
-                  label="an axis at full scale (31)")
+    worst = {}
+    for colour, corner in zip(("C0", "C1", "C2"), CORNERS):
+        rows = phase_rows(folder / f"phase_{corner}" / "spec" / "phase" / corner / "command.log")
+        write_data(folder, f"leak_phase_{corner}", ["phase_deg", "code_i", "code_q", "rejection_db"], rows)
+        data = np.array(rows)
+        axes.plot(data[:, 0], data[:, 3], "o-", color=colour, markersize=3.5, linewidth=1.2, label=corner)
+        worst[corner] = data[:, 3].min()
+    axes.axhline(20, color="0.4", linewidth=0.8, linestyle="--")
     axes.legend(fontsize=8, loc="lower left")
     axes.set_xlabel("Leakage phase against the replica (degrees)", fontsize=9)
     axes.set_ylabel("Rejection at RFIN (dB)", fontsize=9)
@@ -205,8 +207,8 @@ def leak_phase(env, folder):
     axes.set_xticks(range(0, 360, 45))
     axes.set_ylim(bottom=0)
     save(fig, env, "leak_phase",
-         "AC rejection at RFIN, |base| over |residual|, not the leak bench's transient baseband figure")
-    print(f"leak_phase: rejection {rejection.min():.1f} to {rejection.max():.1f} dB")
+         "phase bench: AC rejection at RFIN, |base| over |residual|; dashed: 20 dB")
+    print("leak_phase: worst " + ", ".join(f"{corner} {value:.1f} dB" for corner, value in worst.items()))
 
 
 class Replay(trim.Tester):

@@ -19,7 +19,7 @@ RFIN ---+------||------+-- CG (lnta_core) --+ (C_eq) LO0..3  +-- TIA CG-Q --+   
         |              +-- CS + cascode ----+-||- CS mixer -+-- TIA CS-I --+
         |                    R_CS load                LO0..3 +-- TIA CS-Q --+
         +-- DC return sink (lnta)            LO drivers: two inverters per phase and mixer
-        +-- canceller output <--||-- REPLICA (PMOS pairs; I axis R-degenerated, Q axis C-degenerated)
+        +-- canceller output: four banks of complementary cells <-- REPLICA, and 90/180/270 degree stages
 bias: beta multiplier + start-up --> every block; TRIM[3:0] --> CG TIA R_F and C_F banks
 ```
 
