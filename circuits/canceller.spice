@@ -39,9 +39,9 @@ xint1 replica d90 vss vgp vdd vss canceller_integrator k=4 cl=1.85
 xint2 d90 d180 int2b vgp vdd vss canceller_integrator cl=0.27
 xint3 d180 d270 cqsb vgp vdd vss canceller_integrator cl=0.18
 xnor1 int2b cis cqs vdd vss canceller_nor
-* The stages' load resistors make them lead by 5 to 8 degrees more than 90 at 500 MHz. 65 ohm
-* against the Q+ bank's 0.5 pF lags by as much at 500 MHz, and the sum stays within 15
-* degrees of quadrature from 0.5 to 1.1 GHz.
+* The stages' load resistors make them turn by up to 14 degrees more than 90 at 500 MHz. 150
+* ohm in front of the Q+ bank takes about 6 degrees off the angle at 500 MHz and 13 at
+* 1.1 GHz, which keeps it within 79 to 103 degrees at the three corners.
 xrq d90 dq sky130_fd_pr__res_generic_po w=2 l=6.2
 
 * sign and bit enables

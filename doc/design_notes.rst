@@ -520,6 +520,19 @@ Leakage runs 20 ns after the operating point
    same solved and refined codes and a first rejection of 30.51 and 30.54 dB against
    30.55 dB, so the runs now stop 20 ns earlier.
 
+CPU time of the second cut
+   With a NAND, an inverter and two switches in each of its 20 bank bits, the canceller
+   had 266 transistors, more than the extracted core, and cgnr took 6.6 CPU minutes a run
+   at tt against 4.7, which with the phase sweep and its fault put the sign-off well over
+   100 CPU minutes. The bit enables are now shared by the two banks of an axis (design
+   notes, Canceller second cut). The leak bench reads the four runs without the 25 MHz
+   tone over 20 ns, two periods of the 100 MHz leakage at baseband. The leak bench at tt
+   gave 31.99 dB over 40 ns on e15b199 and 31.46 dB over 20 ns on d65f339, whose canceller
+   differs only in its enable logic, with the same code (17, 2) in both. cgnr runs with 40 ps steps, which gave the same trim
+   code and a rejection of 24.50 against 24.56 dB with 20 ps at tt. The nf bench's run
+   at LO 1.0 GHz keeps the code solved at 500 MHz instead of solving it again, and the
+   phase sweep reads the supply only for the codes with the most cells.
+
 Netlists and simulator
 ----------------------
 

@@ -5,7 +5,8 @@ The plan was reviewed before design by reading and hand calculation, and a secon
 reading of the plan added two cases (S1, S2). The first cut was reviewed once it had
 landed (R14 to R21), and the blocks' shortest benches were then run at corners that
 cross the locked ones (C1 to C3). The built design, with the core drawn and the model in
-place, was reviewed once more (R22 to R27). Each finding below names the case that
+place, was reviewed once more (R22 to R27), and so was the canceller's second cut, by
+reading and hand calculation only (R28 to R32). Each finding below names the case that
 fails, how serious it is, what was done, and the run that now shows it. Figures quoted
 here come from the schematic unless the extracted core is named, and name the bench and
 corner that made them.
@@ -245,6 +246,49 @@ corner that made them.
        decks, extraction, DRC, LVS and signoff's own work), so that the rows add up to
        the totals that the run printed.
      - The README's CPU table.
+   * - R28
+     - A sign change of an axis is measured by no bench. The newly selected bank's P
+       gate bus moves from VDD to the P bias line through its 20 kOhm, which puts about
+       2.8 pC onto vgp's 7.2 pF (about 0.3 V) and takes about 60 uA from each enabled P
+       half until vgp recovers, estimated at about 1 us to 1%; the N bias line follows.
+       The 16-unit bit toggle that enable measures moves about 0.2 pC.
+     - serious
+     - Not yet fixed. A bias filter for each bank would keep the kick off the shared lines,
+       and the enable bench would toggle CIS and CQS at the test code.
+     - ``canceller-sign-settling`` in ``signoff/pending``.
+   * - R29
+     - The phase bench adds a receiver transient at every corner and two at tt, and its
+       fault reruns it, which takes the sign-off near 100 CPU minutes.
+     - serious
+     - The power runs at every corner and the leakage at the worst phase at tt, as the
+       bench was asked to; its sweep reads each supply current only for the code with the
+       most cells on each pair of signs, the leak bench reads the runs without the 25 MHz
+       tone over 20 ns, cgnr takes 40 ps steps, and the nf bench's LO 1 GHz run reuses the
+       canceller's code.
+     - The README's CPU table.
+   * - R30
+     - The quadrature stages are integrators in a chain, so the Q+, I- and Q- drives
+       fall to about 0.55, 0.30 and 0.16 of their 600 MHz levels at 1.1 GHz (LO 1.0 GHz),
+       where the I- and Q- banks would need about 53 and 98 units for the leakage, and
+       rise by 1.2 to 1.7 times at 0.5 GHz, where the Q- bank's N halves near triode at
+       ss. No row judges the leakage away from 600 MHz.
+     - serious
+     - Not yet fixed; flat-gain stages for the I- and Q- drives are the fix. The phase
+       sweep runs at 600 MHz only.
+     - ``canceller-band`` in ``signoff/pending``.
+   * - R31
+     - With CEN low the first quadrature stage still draws about 1.95 mA, and the leak
+       bench's canceller current is on minus off, so it leaves that out.
+     - minor
+     - Kept, so that the Q+ drive holds its level when the canceller turns on; the
+       datasheet gives the figure.
+     - The datasheet's canceller section.
+   * - R32
+     - The comment beside the lag resistor in front of the Q+ bank gave 65 ohm for the
+       149 ohm drawn.
+     - minor
+     - Corrected.
+     - ``circuits/canceller.spice``.
    * - C1
      - Slow transistors with fast passives, cold (ss, 1.71 V, -40 C, low res and cap), and
        slow and hot (ss, 1.71 V, 85 C, high res and cap).

@@ -105,8 +105,8 @@ def figure(title):
     return fig, axes
 
 
-def save(fig, env, name, caption=""):
-    lines = [f"{env['corner']}, {env['temp']:g} C, {env['vdd']:g} V, {SOURCE}",
+def save(fig, env, name, caption="", where=None):
+    lines = [where or f"{env['corner']}, {env['temp']:g} C, {env['vdd']:g} V, {SOURCE}",
              f"make plots, commit {env['commit']}"]
     if caption:
         lines.insert(0, caption)
@@ -206,8 +206,8 @@ def leak_phase(env, folder):
     axes.set_xlim(-5, 350)
     axes.set_xticks(range(0, 360, 45))
     axes.set_ylim(bottom=0)
-    save(fig, env, "leak_phase",
-         "phase bench: AC rejection at RFIN, |base| over |residual|; dashed: 20 dB")
+    save(fig, env, "leak_phase", "phase bench: AC rejection at RFIN, |base| over |residual|; dashed: 20 dB",
+         where=f"tt, ss and ff corners, {SOURCE}")
     print("leak_phase: worst " + ", ".join(f"{corner} {value:.1f} dB" for corner, value in worst.items()))
 
 

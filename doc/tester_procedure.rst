@@ -27,7 +27,9 @@ replica idle, as in the ``cgnr`` testbench. The enabled canceller loads RFIN wit
 output conductance and leaves a little DC there, and both move the CG device's match,
 so the weight is trimmed in the state in which the part receives. The leakage test
 therefore runs before the trim and gives the code. In the testbench the code comes from
-the canceller's AC responses at RFIN with one refinement. The tone source, the LO source
+the AC responses at RFIN of all four canceller banks, solved on the pair of banks whose
+signs the solution keeps, with one refinement. A leakage test on the tester measures each
+axis on the bank of the sign that it expects, as the ``leak`` testbench does. The tone source, the LO source
 and the digitizer must be locked to one reference, so that the IF comes out at exactly
 25 MHz.
 

@@ -157,8 +157,8 @@ under `$PDK_ROOT`), two commands do all the set-up and run the work:
 | `make test` | builds a Python environment in `build/venv` and the gm/ID tables, then runs the tests |
 
 `make layout` draws the LNTA core into `build/gds/lnta_core.gds` and its picture into
-`doc/lnta_core.png`. `make plots` runs the datasheet's sweeps at tt and draws its plots
-into `doc/` (about 40 CPU minutes). `bash .ci/run` is what CI runs: the packages,
+`doc/lnta_core.png`. `make plots` runs the datasheet's sweeps at tt and the phase sweep at
+each corner, and draws its plots into `doc/` (about 50 CPU minutes). `bash .ci/run` is what CI runs: the packages,
 `make test`, `make layout`, `signoff run` on each configuration in `signoff/` (the
 receiver, the drawn core, and the drawn core extracted with resistance), and the
 pending list. `make signoff` runs the sign-off of the receiver alone. From PyPI the
@@ -171,7 +171,7 @@ machine's Python 3.11.
 |---|---|---|
 | lnta_core | `circuits/lnta_core.spice`, drawn by `layout/lnta_core.py` | CG device in a deep n-well, CS device of 160 fingers of 5 um and its cascode split about it on metal2 to metal4 buses, poly loads |
 | lnta | `circuits/lnta.spice` | core, the gate resistances of its devices, RFIN DC return sink, CG gate and CS gate bias, C_eq, output DC blocks |
-| canceller | `circuits/canceller.spice` | 5 bits plus sign per axis, PMOS pairs with balancing sinks |
+| canceller | `circuits/canceller.spice` | four banks of 5 bits of complementary current-reuse cells, one bank a sign of each axis; three quadrature stages; bit enables and sign |
 | mixer | `circuits/mixer.spice` | four NMOS switches with their gate resistance, and LO drivers; 25 ohm switches on the CG side, 15 ohm on the CS side |
 | tia | `circuits/tia.spice` | two-stage Miller OTA with CMFB (`tia`), CS and trimmed CG versions |
 | combiner | `circuits/combiner.spice` | 0.5 kOhm poly arms, CS polarity swapped |
@@ -191,7 +191,8 @@ the same code.
 
 Other Python in `peplex/`: gm/ID tables (`gmid.py`, `make tables`), tone measurement
 (`tone.py`), settling and step measurement (`settle.py`), noise contributors
-(`shares.py`), the canceller code solve (`solve.py`), and the production trim and its
+(`shares.py`), the canceller code solve on the pair of banks that keeps its signs
+(`solve.py`), and the production trim and its
 tester interface (`trim.py`, with `spicetester.py` driving an ngspice session). Test
 inputs the project wrote are in `tests/cases/` and the planted faults in `tests/faults/`.
 
