@@ -94,9 +94,9 @@ says how each figure was made:
 - E (rc): the LNTA core extracted with resistance as well, against the same deck on its
   schematic (``signoff/lnta_core_rc.toml``).
 
-Every figure in the tables comes from CI 44b252e, the run of ``bash .ci/run`` on commit
-44b252e on a clean clone with an empty HOME. The gain rows are taken at the trim code
-that the production trim's search finds at each corner (8 at tt, 11 at ss, 2 at ff).
+Every figure in the tables comes from CI 900a02a, the run of ``bash .ci/run`` on commit
+900a02a on a clean clone with an empty HOME. The gain rows are taken at the trim code
+that the production trim's search finds at each corner (7 at tt, 11 at ss, 0 at ff).
 The curves come from ``make plots``, and each names its commit.
 
 .. list-table:: Specification rows
@@ -113,67 +113,67 @@ The curves come from ``make plots``, and each names its commit.
      - Status
    * - Conversion gain, -60 dBm to the I output
      - at least 20 dB
-     - 24.60
-     - 25.41
-     - 22.21
+     - 24.61
+     - 25.53
+     - 22.10
      - E
-     - CI 44b252e
+     - CI 900a02a
      - met
    * - S11, worst over 0.4 to 1.0 GHz
      - at most -7 dB
-     - -9.47
-     - -9.26
-     - -9.24
+     - -8.57
+     - -7.85
+     - -8.49
      - E
-     - CI 44b252e
+     - CI 900a02a
      - met
    * - DSB noise figure
      - at most 7 dB
-     - 6.98
-     - 7.15
-     - 7.20
+     - 6.73
+     - 6.92
+     - 6.91
      - E+M
-     - CI 44b252e
-     - unmet at ss and ff, 85 C
+     - CI 900a02a
+     - met
    * - CG-noise rejection after trim
      - at least 15 dB
-     - 28.3
-     - 28.5
-     - 23.9
+     - 21.9
+     - 20.3
+     - 21.3
      - E
-     - CI 44b252e
+     - CI 900a02a
      - met
    * - CG-noise rejection, five mismatch samples at tt
      - at least 15 dB
-     - 26.4
+     - 20.2
      -
      -
      - E
-     - CI 44b252e
+     - CI 900a02a
      - met
    * - Leakage rejection, canceller on against off
      - at least 20 dB
-     - 35.7
-     - 33.7
-     - 30.5
+     - 31.5
+     - 35.1
+     - 28.8
      - E
-     - CI 44b252e
+     - CI 900a02a
      - met
    * - Power, canceller on
      - at most 55 mW
-     - 49.4
+     - 48.4
      -
      -
      - E
-     - CI 44b252e
+     - CI 900a02a
      - met (judged at tt)
    * - Tone gain with the leakage cancelled
      - at least 20 dB
-     - 24.61
-     - 25.47
-     - 22.17
+     - 24.60
+     - 25.62
+     - 22.09
      - E
-     - CI 44b252e
+     - CI 900a02a
      - met
    * - TIA differential phase margin
      - at least 45 deg
@@ -181,7 +181,7 @@ The curves come from ``make plots``, and each names its commit.
      - 75.0
      - 75.8
      - E
-     - CI 44b252e
+     - CI 900a02a
      - met
    * - TIA common-mode phase margin
      - at least 45 deg
@@ -189,7 +189,7 @@ The curves come from ``make plots``, and each names its commit.
      - 76.0
      - 74.3
      - E
-     - CI 44b252e
+     - CI 900a02a
      - met
    * - Bias start-up time
      - at most 10 us
@@ -197,7 +197,7 @@ The curves come from ``make plots``, and each names its commit.
      - 1.16
      - 0.47
      - E
-     - CI 44b252e
+     - CI 900a02a
      - met
    * - Bias start-up level, final over intended current
      - 0.95 to 1.05
@@ -205,7 +205,7 @@ The curves come from ``make plots``, and each names its commit.
      - 1.00
      - 1.00
      - E
-     - CI 44b252e
+     - CI 900a02a
      - met
    * - Model against transistors, conversion gain
      - at most 1 dB
@@ -213,35 +213,36 @@ The curves come from ``make plots``, and each names its commit.
      - 0.03
      - 0.87
      - M, E
-     - CI 44b252e
+     - CI 900a02a
      - met
    * - Effective out-of-band IIP3 under cancellation (stretch)
      - at least +10 dBm
-     - +3.3
-     - -1.3
-     - +10.3
+     - +12.1
+     - +7.9
+     - +20.0
      - M
-     - CI 44b252e
-     - unmet at tt and ss, gates nothing
+     - CI 900a02a
+     - unmet at ss, gates nothing
    * - Canceller noise-figure penalty (stretch)
      - at most 1 dB
-     - 0.97
-     - 0.87
-     - 1.08
+     - 0.84
+     - 0.77
+     - 0.85
      - M
-     - CI 44b252e
-     - unmet at ff, gates nothing
+     - CI 900a02a
+     - met
    * - S11 of the LNTA alone, core drawn (lnta_core)
      - at most -7 dB
-     - -9.47
-     - -9.26
-     - -9.24
+     - -8.57
+     - -7.85
+     - -8.49
      - E
-     - CI 44b252e
+     - CI 900a02a
      - met
 
-The project adds rows of its own, all met in CI 44b252e except the CS-path row of the
-resistance check, which stays pending:
+The project adds rows of its own, all met in CI 900a02a except the CS-path row of the
+resistance check, which stays pending. The canceller's headroom rows replace the first
+cut's tail and pair rows, whose devices the second cut no longer has.
 
 .. list-table:: Project rows
    :header-rows: 1
@@ -259,29 +260,53 @@ resistance check, which stays pending:
      - 1.16
      - 0.47
      - E
-   * - Canceller tail headroom, least V_DS - V_DSsat
+   * - Canceller cells' P halves, least V_SD - V_DSsat
      - at least 0 V
-     - 0.080
-     - 0.047
-     - 0.107
+     - 0.490
+     - 0.642
+     - 0.296
      - E
-   * - Canceller pair headroom, least V_DS - V_DSsat
+   * - Canceller cells' N halves, least V_DS - V_DSsat
      - at least 0 V
-     - 0.297
-     - 0.493
-     - 0.100
+     - 0.134
+     - 0.124
+     - 0.112
+     - E
+   * - Canceller quadrature stages, least V_DS - V_DSsat
+     - at least 0 V
+     - 0.178
+     - 0.272
+     - 0.026
      - E
    * - CG current settled within 1% after CEN rises
      - at most 1 us
-     - 0.131
-     - 0.192
-     - 0.134
+     - 0.190
+     - 0.380
+     - 0.002
      - E
    * - CG current settled within 1% after a 16-unit code bit toggles
      - at most 1 us
-     - 0.177
-     - 0.228
-     - 0.190
+     - 0.265
+     - 0.408
+     - 0.095
+     - E
+   * - Least leakage rejection at RFIN over 24 phases (AC, code solved and refined)
+     - at least 20 dB
+     - 24.2
+     - 29.1
+     - 21.2
+     - E
+   * - Departure of the I+ to Q+ axis angle from 90 degrees, 0.5 and 1.1 GHz
+     - at most 15 deg
+     - 8.1
+     - 10.9
+     - 12.6
+     - E
+   * - Power at the code of the phase sweep that draws the most (judged at tt)
+     - at most 55 mW
+     - 50.1
+     - 
+     - 
      - E
    * - CS current, core extracted with resistance against the schematic (%)
      - at most 2%
@@ -293,7 +318,7 @@ resistance check, which stays pending:
      - at most 0.2 dB
      - 0.35
      - 0.32
-     - 0.42
+     - 0.43
      - E (rc)
    * - Spread of the CS finger currents, resistance extracted (%)
      - at most 2%
@@ -305,9 +330,9 @@ resistance check, which stays pending:
 Noise figure
 ------------
 
-The noise figure misses 7 dB at 85 C at the ss and ff corners and meets it everywhere
-else. The table gives every point (E+M) and, at each corner's own temperature, the
-model's figure beside it (M), all from CI 44b252e.
+The noise figure meets 7 dB at all nine points, at worst 6.92 dB at ss, 85 C. The table
+gives every point (E+M) and, at each corner's own temperature, the model's figure beside
+it (M), all from CI 900a02a.
 
 .. list-table::
    :header-rows: 1
@@ -319,32 +344,33 @@ model's figure beside it (M), all from CI 44b252e.
      - 85 C
      - Model at the corner's temperature
    * - tt
-     - 5.40
-     - 6.25
-     - 6.98
-     - 5.99 (27 C)
+     - 5.27
+     - 6.08
+     - 6.73
+     - 5.79 (27 C)
    * - ss
-     - 5.48
-     - 6.40
-     - 7.15
-     - 5.25 (-40 C)
+     - 5.35
+     - 6.22
+     - 6.92
+     - 5.07 (-40 C)
    * - ff
-     - 5.59
-     - 6.33
-     - 7.20
-     - 6.83 (85 C)
+     - 5.39
+     - 6.11
+     - 6.91
+     - 6.54 (85 C)
 
-The model reads 0.23 to 0.37 dB below the nf bench at each corner's own temperature. It counts the sources of equation
+The model reads 0.28 to 0.37 dB below the nf bench at each corner's own temperature. It counts the sources of equation
 (9) of "Low-Noise Active Cancellation of Transmitter Leakage and Transmitter Noise in
 Broadband Wireless Receivers for FDD/Co-Existence" (Section III-B), the loads, the
 switches, the mixers' harmonic shunt, the DC return sink, the canceller and the gate
 resistances of the CG and CS devices, but not the bias networks or the cascode.
 
 After the antenna, the largest shares of the noise at 525 MHz are the canceller at its
-test code (0.69 to 0.77 of the antenna's noise), the CS device, the TIAs (0.52 to 0.70),
+test code (0.57 to 0.62 of the antenna's noise), the CS device, the TIAs (0.49 to 0.68),
 the CG mixer switches over the harmonics and the DC return sink. With the canceller off
-the model gives 4.38 to 5.75 dB, so the canceller costs 0.87 to 1.08 dB. Its class-A
-cells are the first lever for a later revision.
+the model gives 4.31 to 5.69 dB, so the canceller costs 0.77 to 0.85 dB. Most of its
+share is the channel noise of its cells' N halves, their degeneration and the replica's
+own 50 ohm (design notes, Canceller second cut).
 
 Canceller
 ---------
@@ -386,21 +412,40 @@ leakage tones down to their spacing at RFIN, where the CS device's second-order 
 mixes that beat with an in-band jammer (the second-order term of equation (12) of
 "Low-Noise Active Cancellation of Transmitter Leakage and Transmitter Noise in Broadband
 Wireless Receivers for FDD/Co-Existence", Section III-C). The effective out-of-band IIP3
-follows from equation (13) of the same paper. It is -1.3 to +10.35 dBm over the corners,
-against the stretch goal of +10 dBm.
+follows from equation (13) of the same paper. It is +7.9 to +20.0 dBm over the corners
+(CI 900a02a), against the stretch goal of +10 dBm. The complementary cells' second-order
+currents cancel in part, and least at ss.
 
 Across the band
 ---------------
 
 The rows above are judged at LO 500 MHz. A part is trimmed once, at 500 MHz, and runs
-at every LO with that code. At tt and 27 C with code 8 the receiver transient gives
-24.79 dB (LO 0.4 GHz), 24.63 dB (0.5 GHz) and 23.56 dB (1.0 GHz), and the nf bench
-gives 6.07, 6.19 and 7.01 dB (E and E+M, ``make plots`` on commit 88894f3). The noise
-figure rises toward 1 GHz because the RFIN capacitance and C_eq move the CG-to-CS weight
-away from the 500 MHz trim, so the CG device's noise is cancelled less. At 1 GHz it is
-0.01 dB over 7 dB at 27 C, and the hot corners were not run there. The model, with its
-500 MHz parameters, stays 0.3 to 0.6 dB above the transistors on gain and 0.25 to
-0.27 dB below the nf bench on noise figure at the three points.
+at every LO with that code. The nf bench runs LO 1.0 GHz as well at 27 and 85 C, with the
+500 MHz trim code and the canceller at its 500 MHz test code (E+M, CI 900a02a):
+
+.. list-table:: DSB noise figure at LO 1.0 GHz, 500 MHz trim code (dB)
+   :header-rows: 1
+
+   * - Corner
+     - 27 C
+     - 85 C
+   * - tt
+     - 6.93
+     - 7.71
+   * - ss
+     - 7.31
+     - 8.19
+   * - ff
+     - 6.75
+     - 7.69
+
+The noise figure rises toward 1 GHz because the RFIN capacitance and C_eq move the
+CG-to-CS weight away from the 500 MHz trim, so the CG device's noise is cancelled less,
+and at 1 GHz it misses 7 dB at 85 C at every corner and at 27 C at ss. The gain and noise
+curves below, from ``make plots`` on the first drawn core and the first canceller (commit
+88894f3), give the same shape at tt and 27 C: 24.79, 24.63 and 23.56 dB of gain and 6.07,
+6.19 and 7.01 dB of noise figure at LO 0.4, 0.5 and 1.0 GHz. They were not made again for
+the canceller's second cut.
 
 Drawn core
 ----------
@@ -412,7 +457,7 @@ netlist: 26.8 ohm for the CG device (10 fingers of 8.5 um), 1.23 ohm for the CS 
 (160 fingers of 5 um) and 3.15 ohm for its cascode (64 fingers of 5 um). The CS bias
 replica is drawn in the core with the CS device's fingers and strips. Extracted with
 resistance as well, the core carries 0.50 to 1.05% less CS current than its schematic
-and passes 0.32 to 0.42 dB less CS-path signal at 525 MHz (CI 44b252e, E (rc)). The path figure
+and passes 0.32 to 0.43 dB less CS-path signal at 525 MHz (CI 900a02a, E (rc)). The path figure
 misses the project's 0.2 dB, because of the drawn capacitance and the source strips'
 own resistance.
 
