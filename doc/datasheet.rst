@@ -396,6 +396,15 @@ bench measures the two axes' responses at baseband on the banks of the signs tha
 solve from AC at RFIN predicts. The leakage-test code is about +17 on the I axis and +2 on
 the Q axis at tt, the Q+ bank correcting the I+ bank's lag of 6 to 7 degrees.
 
+Swept over the leakage's phase in 24 steps of 15 degrees, with the code solved and
+refined from AC at RFIN at each phase, the canceller rejects -20 dBm of leakage by at
+least 24.2 dB at tt, 29.1 dB at ss and 21.2 dB at ff, with codes up to 19, 24 and 15 units
+on an axis. The I+ and Q+ axes are 97.5, 93.6 and 102.6 degrees apart at 0.5 GHz and
+81.9, 79.1 and 84.9 degrees at 1.1 GHz at tt, ss and ff. At tt the worst phase (90
+degrees) gives 23.4 dB in the receiver transient at its AC code. The macro takes 50.1 mW
+at tt at the code of the sweep that draws the most, against 48.4 mW at the test code (E,
+CI 900a02a).
+
 The canceller's noise is not cancelled. At the test code it holds about 0.6 of the
 antenna's noise at 525 MHz, nearly all from the I+ bank's cells and the replica's own
 50 ohm. The Q and negative banks take their drive from the quadrature stages, whose
@@ -441,11 +450,11 @@ at every LO with that code. The nf bench runs LO 1.0 GHz as well at 27 and 85 C,
 
 The noise figure rises toward 1 GHz because the RFIN capacitance and C_eq move the
 CG-to-CS weight away from the 500 MHz trim, so the CG device's noise is cancelled less,
-and at 1 GHz it misses 7 dB at 85 C at every corner and at 27 C at ss. The gain and noise
-curves below, from ``make plots`` on the first drawn core and the first canceller (commit
-88894f3), give the same shape at tt and 27 C: 24.79, 24.63 and 23.56 dB of gain and 6.07,
-6.19 and 7.01 dB of noise figure at LO 0.4, 0.5 and 1.0 GHz. They were not made again for
-the canceller's second cut.
+and at 1 GHz it misses 7 dB at 85 C at every corner and at 27 C at ss. At tt and 27 C
+with code 7 the receiver transient gives 24.77 dB (LO 0.4 GHz), 24.61 dB (0.5 GHz) and
+23.50 dB (1.0 GHz), and the nf bench 5.97, 6.08 and 6.93 dB (E and E+M, ``make plots`` on
+commit c4907e6). The model bench at each LO stays 0.14 to 0.40 dB above the transistors
+on gain and 0.26 to 0.32 dB below the nf bench on noise figure at the three points.
 
 Drawn core
 ----------
@@ -464,10 +473,8 @@ own resistance.
 Curves
 ------
 
-The gain and noise curves, S11, the leakage phase sweep and the trim curve come from
-``make plots`` on the core as first drawn (commit 88894f3) and were not made again for
-the redrawn core, whose CI figures above differ from that core's by less than 0.2 dB in
-S11 and gain at tt.
+The curves come from ``make plots`` on commit c4907e6, the circuits and benches of CI
+900a02a, and each names its commit.
 
 .. figure:: gain_nf.png
 
@@ -481,12 +488,11 @@ S11 and gain at tt.
 
 .. figure:: leak_phase.png
 
-   Leakage rejection at RFIN against the leakage's phase relative to the replica, with
-   the code solved and refined at each phase from AC at 600 MHz (E, ``make plots``). The
-   specification's row is judged at phase 0 on the leak bench's baseband transient, not on
-   this AC figure. From 240 to 270 degrees the Q axis is at full scale and -20 dBm of
-   leakage is cancelled by only 13.4 to 17.7 dB. At other phases it is cancelled by 22 to
-   45 dB.
+   Leakage rejection at RFIN against the leakage's phase relative to the replica at tt,
+   ss and ff, with the code solved and refined at each phase from AC at 600 MHz (E, the
+   phase bench, ``make plots``). The project's row asks 20 dB at every phase (dashed). The
+   specification's leakage row is judged at phase 0 on the leak bench's baseband
+   transient.
 
 .. figure:: trim_curve.png
 

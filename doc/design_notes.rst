@@ -262,6 +262,31 @@ The nine points with the redrawn core
         - 6.33
         - 7.20
 
+The nine points with the canceller's second cut
+   With the second cut (design notes, Canceller second cut) and C_eq at 2.0 pF, CI 900a02a
+   gives the figures below (dB), and the nf row is met at every point. The canceller holds
+   0.57 to 0.62 of the antenna's noise and the TIAs and combiner 0.49 to 0.68.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - -40 C
+        - 27 C
+        - 85 C
+      * - tt
+        - 5.27
+        - 6.08
+        - 6.73
+      * - ss
+        - 5.35
+        - 6.22
+        - 6.92
+      * - ff
+        - 5.39
+        - 6.11
+        - 6.91
+
 Canceller
 ---------
 

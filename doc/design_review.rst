@@ -264,8 +264,8 @@ corner that made them.
        bench was asked to; its sweep reads each supply current only for the code with the
        most cells on each pair of signs, the leak bench reads the runs without the 25 MHz
        tone over 20 ns, cgnr takes 40 ps steps, and the nf bench's LO 1 GHz run reuses the
-       canceller's code.
-     - The README's CPU table.
+       canceller's code. CI 900a02a still took 108.8 CPU minutes against 100.
+     - The README's CPU table; ``signoff-cpu`` in ``signoff/pending``.
    * - R30
      - The quadrature stages are integrators in a chain, so the Q+, I- and Q- drives
        fall to about 0.55, 0.30 and 0.16 of their 600 MHz levels at 1.1 GHz (LO 1.0 GHz),
