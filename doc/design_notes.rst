@@ -364,7 +364,10 @@ Four banks on four drive phases
    and three integrators in a chain, each an NMOS into its load capacitance, give 90, 180
    and 270 degrees for the Q+, I- and Q- banks. A cell's sign is then its bank, not a pair's
    other gate, and no cell carries a tail. The phase bench gives 97.5 degrees between the
-   I+ and Q+ axes at 0.5 GHz and 81.9 at 1.1 GHz at tt (d65f339).
+   I+ and Q+ axes at 0.5 GHz and 81.9 at 1.1 GHz at tt (d65f339). A bank's full scale at
+   600 MHz with 0.2 V of replica is 1.70 to 2.03 mA at ss, 2.19 to 2.79 mA at tt and 2.39
+   to 4.64 mA at ff, the I- bank lowest at ss (AC of the canceller alone on the LNTA's
+   RFIN on f021a34, a design deck that the project does not keep, so no bench prints it).
 
 Quadrature stages walked off at start
    A stage self-biased through 300 kOhm set its gate's DC with a time constant of 0.3 us.
