@@ -38,10 +38,12 @@ Pins
      - 25% duty phases at 0, 90, 180 and 270 degrees, CMOS levels
    * - CEN
      - in
-     - canceller enable. Low turns every canceller cell and balancing sink off.
+     - canceller enable. Low turns every canceller cell off; the first quadrature stage
+       stays biased.
    * - CIS, CI[4:0], CQS, CQ[4:0]
      - in
-     - canceller sign and magnitude for the I and Q axes (-31 to +31 each)
+     - canceller sign and magnitude for the I and Q axes (-31 to +31 each). The sign pin
+       picks the axis's bank, so a code's sign changes its drive phase.
    * - TRIM[3:0]
      - in
      - CG-side TIA feedback code. R_F scales from 0.75 (code 0) to 1.25 (code 15) of
