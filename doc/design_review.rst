@@ -253,8 +253,11 @@ corner that made them.
        half until vgp recovers, estimated at about 1 us to 1%; the N bias line follows.
        The 16-unit bit toggle that enable measures moves about 0.2 pC.
      - serious
-     - Not yet fixed. A bias filter for each bank would keep the kick off the shared lines,
-       and the enable bench would toggle CIS and CQS at the test code.
+     - Not yet fixed. A one-off run of the enable bench with CQS stepped in place of the
+       Q axis's 16-unit bit (a copy of 2679531, not kept) found the CG current still moving
+       2 us after the step at tt and at ss, the end of the bench's window. A bias filter
+       for each bank would keep the kick off the shared lines, and the enable bench would
+       step CIS and CQS at the test code.
      - ``canceller-sign-settling`` in ``signoff/pending``.
    * - R29
      - The phase bench adds a receiver transient at every corner and two at tt, and its
