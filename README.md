@@ -81,8 +81,9 @@ with the 500 MHz trim code the noise figure is 6.75 to 7.31 dB at 27 C and 7.69 
 code, against the 0.5 aimed at, and the macro alone puts 2.58 to 3.08 pF on RFIN against
 1.8 pF. The DC that the canceller leaves at RFIN reaches 7 to 9% of the CG current at full
 scale on one axis at ss and ff. Two faults that the review of the second cut found are
-open: no bench steps a sign pin, which by hand settles the CG current in about 1 us, and
-the integrating quadrature stages leave the negative banks short of the leakage at 1.1 GHz.
+open: no bench of the sign-off steps a sign pin, and one run that did left the CG current
+still moving 2 us after the step, and the integrating quadrature stages leave the negative
+banks short of the leakage at 1.1 GHz (by hand).
 The whole sign-off took 108.8 CPU minutes against 100 (below).
 
 The project adds rows of its own:
