@@ -277,7 +277,10 @@ corner that made them.
        ss. No row judges the leakage away from 600 MHz.
      - serious
      - Not yet fixed; flat-gain stages for the I- and Q- drives are the fix. The phase
-       sweep runs at 600 MHz only.
+       sweep of the sign-off runs at 600 MHz only. One run of it with the leakage at
+       1.1 GHz (a copy of 2679531 with the leakage frequency changed, not kept) left 17 of
+       the 24 phases under 20 dB at tt and 19 at ss, the worst 3.1 and 2.3 dB at 270
+       degrees, where the Q- bank is at full scale.
      - ``canceller-band`` in ``signoff/pending``.
    * - R31
      - With CEN low the first quadrature stage still draws about 1.95 mA, and the leak

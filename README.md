@@ -82,8 +82,9 @@ code, against the 0.5 aimed at, and the macro alone puts 2.58 to 3.08 pF on RFIN
 1.8 pF. The DC that the canceller leaves at RFIN reaches 7 to 9% of the CG current at full
 scale on one axis at ss and ff. Two faults that the review of the second cut found are
 open: no bench of the sign-off steps a sign pin, and one run that did left the CG current
-still moving 2 us after the step, and the integrating quadrature stages leave the negative
-banks short of the leakage at 1.1 GHz (by hand).
+still moving 2 us after the step. And the integrating quadrature stages leave the negative
+banks short of the leakage at 1.1 GHz, where one run of the sweep left 17 of the 24 phases
+under 20 dB at tt.
 The whole sign-off took 108.8 CPU minutes against 100 (below).
 
 The project adds rows of its own:
