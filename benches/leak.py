@@ -3,9 +3,9 @@
 Runs, all in one ngspice session: leakage alone with the canceller off, I axis at a
 known code, Q axis at a known code, the solved code, and the refined code with the
 -60 dBm tone added.  The leakage lands at 100 MHz on the I and Q outputs.  The two
-known codes take the signs that a small-signal solve at RFIN predicts, because the
-cells' gain differs between the signs of an axis.  The CG-side TIAs run at the code that
-the production trim finds from AC at this corner.
+known codes take the signs that a small-signal solve at RFIN predicts, because each sign
+of an axis has its own bank and drive.  The CG-side TIAs run at the code that the
+production trim finds from AC at this corner.
 """
 
 import numpy as np
@@ -28,7 +28,8 @@ OUTPUT_STAGE = "@m.xdut.xtcsi.xota.xcore.xmno1.msky130_fd_pr__nfet_01v8[id]"
 
 
 def run(session, params, extra=(), window=fe.SHORT_WINDOW):
-    """One transient; 40 ns hold whole periods of the 100 MHz leakage and the 25 MHz tone."""
+    """One transient read over `window`: 40 ns hold whole periods of the 100 MHz leakage and
+    the 25 MHz tone, 20 ns two periods of the leakage alone."""
     fe.set_params(session, params)
     stop = SETTLE + window
     time, waves = fe.transient(session, stop, NODES + list(extra))

@@ -16,8 +16,9 @@ xibp ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 
 * N reference
 * A copy of one cell's P half feeds the N diode, so that the N halves take what the P halves
-* deliver and the DC left at RFIN stays small. The copy is 1.13 times a P half, which centres
-* that DC between ss and ff, where RFIN sits 0.22 V apart.
+* deliver and the DC left at RFIN stays small. The copy is 1.13 times a P half, which puts
+* that DC near zero at tt and between +136 uA (ss) and -183 uA (ff) at full scale, where
+* RFIN sits 0.22 V apart.
 xnsw nctop vss vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=0.15 ad=3.28 as=3.28 pd=23.3 ps=23.3
 xncr nctop ncsrc vss sky130_fd_pr__res_high_po w=1.41 l=10.13
 xncp nref vgp ncsrc ncsrc sky130_fd_pr__pfet_01v8 w=10.4 l=0.25 ad=3.02 as=3.02 pd=21.5 ps=21.5
@@ -121,9 +122,9 @@ xu4 out gp gn eb4 e4 vdd vss canceller_cell k=16
 xps ptop enb vdd vdd sky130_fd_pr__pfet_01v8 w={10*k} l=0.15 nf={k} ad={2.9*k} as={2.9*k} pd={20.6*k} ps={20.6*k}
 * 2.94 kOhm, 0.25 V: g_m R near 1.7 keeps the cell linear over the 0.19 V at its gate
 xrp ptop psrc vss sky130_fd_pr__res_high_po w=1.41 l=11.6 m={k}
-* gm/ID 7 -> 9.2 uA/um at L 0.25, V_DS 0.6 (tt table), 9.2 um; L 0.25 for the output
-* resistance that keeps the DC at RFIN within 5% of the CG current over the corners, and the
-* body at the source, as the body effect would take a fifth of the transconductance
+* gm/ID 7 -> 9.2 uA/um at L 0.25, V_DS 0.6 (tt table), 9.2 um; L 0.25 for its output
+* resistance, because the DC left at RFIN follows RFIN's level through it, and the body at
+* the source, as the body effect would take a fifth of the transconductance
 xmp out gp psrc psrc sky130_fd_pr__pfet_01v8 w={9.2*k} l=0.25 nf={2*k}
 + ad={0.29*9.2*k*(2*k+1)/(4*k)} as={0.29*9.2*k*(2*k+1)/(4*k)} pd={(2*k+1)*(4.6+0.29)} ps={(2*k+1)*(4.6+0.29)}
 

@@ -389,14 +389,16 @@ into its load capacitance, turn it by 90, 180 and 270 degrees for the Q+, I- and
 banks, with a gain near one at 600 MHz. A code pin enables its bit on both banks of its
 axis, and the sign pin picks the bank by biasing the other bank's gates off. The second
 and third stages run only while a sign pin calls for them, and CEN low turns every cell
-off. The first quadrature stage stays biased while CEN is low, about 3.5 mW at tt, so that
-its node holds its level when the canceller is turned on.
+off. The first quadrature stage stays biased while CEN is low, about 2 mA at tt by hand
+(its load and its output divider), so that its node holds its level when the canceller is
+turned on.
 
 Because each sign has its own drive, the two banks of an axis are not exactly opposite,
 and a code is solved on the pair of banks whose solution keeps their signs. The leak
 bench measures the two axes' responses at baseband on the banks of the signs that a
-solve from AC at RFIN predicts. The leakage-test code is about +17 on the I axis and +2 on
-the Q axis at tt, the Q+ bank correcting the I+ bank's lag of 6 to 7 degrees.
+solve from AC at RFIN predicts. The leakage-test code is +17 on the I axis and +2 on the Q
+axis at tt (leak bench, CI 900a02a), the Q+ bank correcting the I+ bank's lag of 6 to 7
+degrees.
 
 Swept over the leakage's phase in 24 steps of 15 degrees, with the code solved and
 refined from AC at RFIN at each phase, the canceller rejects -20 dBm of leakage by at
@@ -407,11 +409,12 @@ degrees) gives 23.4 dB in the receiver transient at its AC code. The macro takes
 at tt at the code of the sweep that draws the most, against 48.4 mW at the test code (E,
 CI 900a02a).
 
-The canceller's noise is not cancelled. At the test code it holds about 0.6 of the
-antenna's noise at 525 MHz, nearly all from the I+ bank's cells and the replica's own
-50 ohm. The Q and negative banks take their drive from the quadrature stages, whose
-input-referred noise is several times the replica's, so a leakage phase that needs a
-large code on those banks costs more noise figure than the test code does. The noise
+The canceller's noise is not cancelled. At the test code it holds 0.57 to 0.62 of the
+antenna's noise at 525 MHz (E+M, CI 900a02a), nearly all from the I+ bank's cells and the
+replica's own 50 ohm. The Q and negative banks take their drive from the quadrature
+stages, whose input-referred noise is several times the replica's by hand, so a leakage
+phase that needs a large code on those banks costs more noise figure than the test code
+does; no bench measures how much. The noise
 figure rows are judged at the test code only.
 
 Cross-modulation

@@ -378,6 +378,15 @@ Quadrature stages walked off at start
    which bounds the DC, and 10 kOhm of self-bias, which settles the gate in about 10 ns. The
    margin is 0.18 V at tt and 0.04 V at ff.
 
+Quadrature gain too high down the chain
+   The three stages first had the same load capacitor, but the second drives the I- bank
+   and the third stage, and the third drives the Q- bank alone, so their gains at 600 MHz
+   came out above one and multiplied: full scale reached 5.3 mA on the I- bank and 11.1 mA
+   on the Q- bank at tt against 1.8 mA on the I+ bank. Each stage now has its own load
+   capacitor (1.85, 0.27 and 0.18 pF) for a gain near one, which gives 1.70 to 2.03 mA of
+   full scale over the four banks at ss. Both sets of figures come from AC of the canceller
+   alone on the LNTA's RFIN, a design deck that the project does not keep.
+
 Axis angle 108 degrees at ff
    The load resistors make a stage lead by up to 8 degrees more than 90 at 500 MHz, so the
    angle between the I+ and Q+ axes reached 108.5 degrees at ff, 500 MHz. 150 ohm of poly in
@@ -547,6 +556,14 @@ Leakage runs 20 ns after the operating point
    point. Read from the same waveforms at tt, windows that start at 20 and 30 ns give the
    same solved and refined codes and a first rejection of 30.51 and 30.54 dB against
    30.55 dB, so the runs now stop 20 ns earlier.
+
+First phase fault too weak
+   The first fault planted for the phase sweep drew the quadrature stages' input
+   capacitors at a tenth of their area. It took the worst rejection to 18.1 dB at ss but
+   left 20.8 dB at tt, a catch by less than 2 dB at one corner (``signoff sim`` of phase on a
+   copy of e15b199 with the patch applied). The load resistors drawn a
+   tenth as long turn each stage by well over 90 degrees and took the worst rejection to
+   1.6 to 9.4 dB at every corner in CI 900a02a, so that is the planted fault.
 
 CPU time of the second cut
    With a NAND, an inverter and two switches in each of its 20 bank bits, the canceller
