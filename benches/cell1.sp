@@ -15,7 +15,7 @@ xpl1 ibp_t1 ibp_t1 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd
 xpl2 ibp_t2 ibp_t2 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.6 ps=28.6
 xpl3 ibp_t3 ibp_t3 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.6 ps=28.6
 
-* code +1 on both axes (I+ and Q+ banks), then -1 on both (I- and Q-, all three stages on)
+* code +1 on both axes (I+ and Q+ banks), then -1 on both (I- and Q-)
 vcen cen 0 {vdd}
 vcis cis 0 {sign*vdd}
 vcqs cqs 0 {sign*vdd}
@@ -49,14 +49,14 @@ rcs outcs 0 15
 save v(rfin) v(xdut.d90) v(xdut.d180) v(xdut.d270)
 + v(xdut.xip.xu0.psrc) v(xdut.xip.xu0.nsrc) v(xdut.xqp.xu0.psrc) v(xdut.xqp.xu0.nsrc)
 + v(xdut.xim.xu0.psrc) v(xdut.xim.xu0.nsrc) v(xdut.xqm.xu0.psrc) v(xdut.xqm.xu0.nsrc)
-+ v(xdut.xint1.src) v(xdut.xint2.src) v(xdut.xint3.src)
++ v(xdut.xd90.xgm.src) v(xdut.xd180.xgm.src) v(xdut.xd270.xgm.src)
 + @m.xdut.xip.xu0.xmp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xip.xu0.xmn.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xqp.xu0.xmp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xqp.xu0.xmn.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xim.xu0.xmp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xim.xu0.xmn.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xqm.xu0.xmp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xqm.xu0.xmn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xint1.xmn.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xint2.xmn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xint3.xmn.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xint1.xmp.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xint2.xmp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xint3.xmp.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xd90.xgm.xmn.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xd180.xgm.xmn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xd270.xgm.xmn.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xd90.xgm.xmp.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xd180.xgm.xmp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xd270.xgm.xmp.msky130_fd_pr__pfet_01v8[vdsat]
 let p_margin = 10
 let n_margin = 10
 let stage_margin = 10
@@ -80,15 +80,16 @@ foreach polarity 0 1
   end
   let p_margin = min(p_margin, p_half)
   let n_margin = min(n_margin, n_half)
-  * the running quadrature stages: the first always, all three at the negative signs
-  let stage_n = vecmin(v(xdut.d90) - abs(@m.xdut.xint1.xmn.msky130_fd_pr__nfet_01v8[vdsat]))
-  let stage_p = vecmin(v(xdut.xint1.src) - v(xdut.d90) - abs(@m.xdut.xint1.xmp.msky130_fd_pr__pfet_01v8[vdsat]))
-  let stage_margin = min(stage_margin, min(stage_n, stage_p))
-  if $polarity = 1
-    let stage_n = min(vecmin(v(xdut.d180) - abs(@m.xdut.xint2.xmn.msky130_fd_pr__nfet_01v8[vdsat])), vecmin(v(xdut.d270) - abs(@m.xdut.xint3.xmn.msky130_fd_pr__nfet_01v8[vdsat])))
-    let stage_p = min(vecmin(v(xdut.xint2.src) - v(xdut.d180) - abs(@m.xdut.xint2.xmp.msky130_fd_pr__pfet_01v8[vdsat])), vecmin(v(xdut.xint3.src) - v(xdut.d270) - abs(@m.xdut.xint3.xmp.msky130_fd_pr__pfet_01v8[vdsat])))
-    let stage_margin = min(stage_margin, min(stage_n, stage_p))
+  * the running drive stages: the Q+ integrator at the positive signs, the inverter and the
+  * Q- integrator at the negative ones
+  if $polarity = 0
+    let stage_n = vecmin(v(xdut.d90) - abs(@m.xdut.xd90.xgm.xmn.msky130_fd_pr__nfet_01v8[vdsat]))
+    let stage_p = vecmin(v(xdut.xd90.xgm.src) - v(xdut.d90) - abs(@m.xdut.xd90.xgm.xmp.msky130_fd_pr__pfet_01v8[vdsat]))
+  else
+    let stage_n = min(vecmin(v(xdut.d180) - abs(@m.xdut.xd180.xgm.xmn.msky130_fd_pr__nfet_01v8[vdsat])), vecmin(v(xdut.d270) - abs(@m.xdut.xd270.xgm.xmn.msky130_fd_pr__nfet_01v8[vdsat])))
+    let stage_p = min(vecmin(v(xdut.xd180.xgm.src) - v(xdut.d180) - abs(@m.xdut.xd180.xgm.xmp.msky130_fd_pr__pfet_01v8[vdsat])), vecmin(v(xdut.xd270.xgm.src) - v(xdut.d270) - abs(@m.xdut.xd270.xgm.xmp.msky130_fd_pr__pfet_01v8[vdsat])))
   end
+  let stage_margin = min(stage_margin, min(stage_n, stage_p))
   let rfin_least = min(rfin_least, vecmin(v(rfin)))
 end
 echo "p_margin_v = $&p_margin"

@@ -229,6 +229,16 @@ def null_code(rfin, refine=False):
     pins of a zero code. With refine, the residual at the solved code is solved once more
     with the same axis responses, as the leak bench does at baseband.
     """
+    return null_codes(rfin, refine=refine)[0]
+
+
+def null_codes(rfin, leakage=0j, phases=(0,), refine=False):
+    """null_code for the leakage turned to each of phases (degrees) against the replica.
+
+    AC is linear, so the reading at a code with the leakage turned is the reading with the
+    leakage in phase plus leakage (its part at RFIN with the canceller off) times the turn
+    less one; one set of zero and axis readings serves every phase.
+    """
     zeros = {signs: rfin(0, 0, signs) for signs in solve.SIGNS}
     unit_i = {sign: (rfin(sign * KNOWN, 0) - zeros[(sign, 1)]) / (sign * KNOWN) for sign in (1, -1)}
     unit_q = {sign: (rfin(0, sign * KNOWN) - zeros[(1, sign)]) / (sign * KNOWN) for sign in (1, -1)}
@@ -236,10 +246,16 @@ def null_code(rfin, refine=False):
     def units_for(signs):
         return np.array([unit_i[signs[0]]]), np.array([unit_q[signs[1]]])
 
-    code, signs = solve.quadrant(lambda signs: np.array([zeros[signs]]), units_for)
-    if refine:
-        code = solve.refine(code, [rfin(*code)], *units_for(signs))
-    return code, abs(zeros[(1, 1)]), abs(rfin(*code))
+    if leakage == 0 and any(phase % 360 for phase in phases):
+        raise BenchError("turning the leakage needs its reading with the canceller off")
+    found = {}
+    for phase in phases:
+        turn = leakage * (np.exp(1j * math.radians(phase)) - 1)
+        code, signs = solve.quadrant(lambda signs: np.array([zeros[signs] + turn]), units_for)
+        if refine:
+            code = solve.refine(code, [rfin(*code) + turn], *units_for(signs))
+        found[phase] = (code, abs(zeros[(1, 1)] + turn), abs(rfin(*code) + turn))
+    return found
 
 
 def sign_params(code_i, code_q, signs=None):

@@ -6,7 +6,10 @@ each mixer holding LO0 on and its baseband pins on measuring sources at the corn
 common mode; the CG and CS currents are combined with the TIAs' transimpedances at the
 trim code.  Each TIA input sees 4 (R_switch + |Z_LNTA|), both measured at f_RF, as a
 noiseless resistor, and only the TIAs', combiner's and bias block's noise is counted there.
-The canceller's code is solved in the LNTA deck from AC at RFIN, with one refinement.
+The canceller's code is solved in the LNTA deck from AC at RFIN, with one refinement. At
+27 and 85 C it is also solved for the leakage at 90, 180 and 270 degrees to the replica, and
+the noise figure is taken at each of those codes with the trim and the TIAs' noise of the
+test code.
 """
 
 import re
@@ -27,6 +30,9 @@ LISTED = 5
 # the band's top LO, run at these temperatures with the 500 MHz trim code
 BAND_TOP = 1.0e9
 BAND_TEMPERATURES = (27.0, 85.0)
+# leakage phases against the replica, run at these temperatures with the test code's trim
+LEAK_PHASES = (90, 180, 270)
+PHASE_TEMPERATURES = (27.0, 85.0)
 
 
 def totals(names):
@@ -47,11 +53,15 @@ def core_names(env):
     return names
 
 
-def spot_noise(session, output, source, frequency):
-    """Total and per-device output noise power densities at one frequency."""
+def spot_noise(session, output, source, frequency, wanted=None):
+    """Total and per-device output noise power densities at one frequency.
+
+    wanted, when given, names the only contributions read.
+    """
     session.command(f"noise {output} {source} lin 1 {frequency:g} {frequency:g} 1")
-    names = re.findall(r"^\s+(onoise\S*)\s*:", session.command("display"), re.MULTILINE)
-    wanted = totals(names)
+    if wanted is None:
+        names = re.findall(r"^\s+(onoise\S*)\s*:", session.command("display"), re.MULTILINE)
+        wanted = totals(names)
     if not wanted:
         raise fe.BenchError(f"no noise contributions listed at {frequency:g} Hz")
     _, values, _ = session.waveforms(["onoise_spectrum"] + wanted, name="noise", rows=1)
@@ -59,10 +69,15 @@ def spot_noise(session, output, source, frequency):
     return float(values["onoise_spectrum"][0]) ** 2, parts
 
 
-def report(title, fundamental, folded):
-    order = largest(folded, LISTED)
+def report(title, fundamental, folded=None):
+    """The largest contributors; without folded shares, at the fundamental alone."""
+    if folded is None:
+        print(f"{title}: share of the antenna's noise at the fundamental")
+        for key in largest(fundamental, LISTED):
+            print(f"  {key:40s} {fundamental[key]:7.3f}")
+        return
     print(f"{title}: share of the antenna's noise at the fundamental, then over the harmonics")
-    for key in order:
+    for key in largest(folded, LISTED):
         print(f"  {key:40s} {fundamental.get(key, 0.0):7.3f} {folded[key]:7.3f}")
 
 
@@ -108,20 +123,35 @@ def lnta_deck(env, code):
     return "\n".join(lines) + "\n"
 
 
-def cancel(session, emit=True):
-    """Leakage-test code from AC at RFIN with one refinement, and the leakage left at RFIN."""
+def rfin_reader(session):
     def rfin(code_i, code_q, signs=None):
         fe.set_params(session, fe.sign_params(code_i, code_q, signs))
         session.command(f"ac lin 1 {fe.F_LEAK:g} {fe.F_LEAK:g}")
         return complex(*fe.read_complex(session, ["v(rfin)"])[0])
+    return rfin
 
+
+def cancel(session, emit=True, phases=()):
+    """Leakage-test code from AC at RFIN with one refinement, and the leakage left at RFIN.
+
+    With phases, also the code for the leakage turned to each of them against the replica,
+    as {phase: (code, rejection in dB)}.
+    """
+    rfin = rfin_reader(session)
+    leakage = 0j
+    if phases:
+        fe.set_params(session, {"a_src": fe.LEAK, "a_rep_ac": 0})
+        leakage = rfin(0, 0)
     fe.set_params(session, {"a_src": fe.LEAK, "a_rep_ac": fe.REPLICA})
-    code, base, residual = fe.null_code(rfin, refine=True)
+    found = fe.null_codes(rfin, leakage, (0,) + tuple(phases), refine=True)
+    code, base, residual = found[0]
     fe.set_params(session, dict(fe.code_params(*code), a_src=1, a_rep_ac=0))
     if emit:
         fe.emit("code_i", code[0])
         fe.emit("code_q", code[1])
         fe.emit("ac_rejection_db", db(base / residual))
+    if phases:
+        return code, residual, {phase: (found[phase][0], db(found[phase][1] / found[phase][2])) for phase in phases}
     return code, residual
 
 
@@ -249,14 +279,19 @@ def mixer_sources(readings):
     return sources
 
 
-def rf_noise(session, gains):
+def rf_noise(session, gains, listed=HARMONICS):
+    """Noise at the combined output at each band that folds onto baseband.
+
+    Each device's part is read at the harmonics listed; elsewhere only the antenna's.
+    """
     densities = {}
     parts = {}
     fe.set_params(session, {"g_cg": f"{gains['cg']:.6g}", "g_cs": f"{gains['cs']:.6g}"})
     session.command("op")
     for n in HARMONICS:
         for side in (-1, 1):
-            total, contributions = spot_noise(session, "v(comb)", "vrf", n * fe.F_LO + side * fe.F_IF)
+            wanted = None if n in listed else ["onoise_rsrc"]
+            total, contributions = spot_noise(session, "v(comb)", "vrf", n * fe.F_LO + side * fe.F_IF, wanted)
             if "onoise_rsrc" not in contributions:
                 raise fe.BenchError("no noise listed for the antenna resistor")
             densities[(n, side)] = total
@@ -264,32 +299,48 @@ def rf_noise(session, gains):
     return densities, parts
 
 
-def noise_figure(env, workdir, trim_code=None, emit=True, code=None):
+def noise_figure(env, workdir, trim_code=None, emit=True, code=None, phases=()):
     """NF at fe.F_LO and its contributors, and the canceller's code.
 
-    A given trim code skips the search, and a given canceller code the solve.
+    A given trim code skips the search, and a given canceller code the solve. With phases,
+    the canceller's code is also solved for the leakage turned to each of them against the
+    replica, and the NF at that code is printed, with the trim and the TIAs' noise of the
+    test code.
     """
     with Session(lnta_deck(env, (0, 0)), workdir, name="nf_lnta") as session:
-        if code is None:
+        turned = {}
+        if code is None and phases:
+            code, _, turned = cancel(session, emit, phases)
+        elif code is None:
             code, _ = cancel(session, emit)
         else:
             fe.set_params(session, fe.code_params(*code))
         currents, sources = lnta_currents(session)
         trim_code, gains, tia_parts, tails, _ = baseband(env, workdir, sources, currents, trim_code)
         densities, rf_parts = rf_noise(session, gains)
+        baseband_total = sum(tia_parts.values())
+        at_phases = {}
+        for phase, (phase_code, rejection) in turned.items():
+            fe.set_params(session, fe.code_params(*phase_code))
+            at_phases[phase] = (phase_code, rejection) + rf_noise(session, gains, listed=(1,))
 
     core = core_names(env)
-    source = {side: rf_parts[(1, side)]["onoise_rsrc"] for side in (-1, 1)}
-    source_both = source[-1] + source[1]
     weights = model.weights(max(HARMONICS))
-    baseband_total = sum(tia_parts.values())
-    factor = model.noise_factor(densities, source, baseband_total, env["temp"] + 273.15)
+    temperature = env["temp"] + 273.15
+
+    def figures(densities, rf_parts):
+        source = {side: rf_parts[(1, side)]["onoise_rsrc"] for side in (-1, 1)}
+        factor = model.noise_factor(densities, source, baseband_total, temperature)
+        fundamental, folded = rf_shares(rf_parts, source[-1] + source[1], weights, core)
+        canceller = sum(value for key, value in fundamental.items() if key.startswith("xcanc") or key == "rrep")
+        return factor, source, fundamental, folded, canceller
+
+    factor, source, fundamental, folded, canceller = figures(densities, rf_parts)
     if not emit:
         return factor, trim_code, code
 
     # contributors, as shares of the antenna's own noise at this temperature
-    fundamental, folded = rf_shares(rf_parts, source_both, weights, core)
-    canceller = sum(value for key, value in fundamental.items() if key.startswith("xcanc") or key == "rrep")
+    source_both = source[-1] + source[1]
     tia_shares = {key: value / (model.CONVERSION ** 2 * source_both) for key, value in grouped(tia_parts, core).items()}
 
     for tia, current in tails.items():
@@ -303,6 +354,19 @@ def noise_figure(env, workdir, trim_code=None, emit=True, code=None):
     fe.emit("lnta_factor_rf", densities[(1, 1)] / source[1])
     fe.emit("tia_share", baseband_total / (model.CONVERSION ** 2 * source_both))
     fe.emit("tia_tail_min_ma", min(abs(current) for current in tails.values()) * 1e3)
+
+    if at_phases:
+        worst = []
+        for phase, (phase_code, rejection, phase_densities, phase_parts) in at_phases.items():
+            phase_factor, _, phase_fundamental, _, phase_canceller = figures(phase_densities, phase_parts)
+            nf_db = model.figure_db(phase_factor)
+            print(f"leakage at {phase} degrees: code ({phase_code[0]:+d}, {phase_code[1]:+d}), "
+                  f"AC rejection {rejection:.1f} dB")
+            report(f"RF contributors, leakage at {phase} degrees", phase_fundamental)
+            fe.emit(f"nf_phase{phase}_db", nf_db)
+            fe.emit(f"canceller_share_phase{phase}", phase_canceller)
+            worst.append(nf_db)
+        fe.emit("nf_phase_worst_db", max(worst))
     return factor, trim_code, code
 
 
@@ -311,11 +375,13 @@ def main(trim_code=None):
 
     At 27 and 85 C the bench also runs LO 1.0 GHz with the code trimmed at 500 MHz, as a part
     trimmed once runs at the top of the band, and with the canceller at the same code, solved
-    for the 600 MHz leakage.
+    for the 600 MHz leakage. At the same temperatures it runs the leakage at LEAK_PHASES
+    against the replica.
     """
     env = fe.environment()
     workdir = fe.Path(env["dir"])
-    _, trimmed, code = noise_figure(env, workdir, trim_code)
+    phases = LEAK_PHASES if trim_code is None and env["temp"] in PHASE_TEMPERATURES else ()
+    _, trimmed, code = noise_figure(env, workdir, trim_code, phases=phases)
     if trim_code is None and env["temp"] in BAND_TEMPERATURES:
         saved = (fe.F_LO, fe.F_RF)
         try:

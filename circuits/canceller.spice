@@ -11,6 +11,14 @@ xrp pdio pdio rsrc rsrc sky130_fd_pr__pfet_01v8 w=5.41 l=0.25 ad=1.57 as=1.57 pd
 * the cells copy this line about 100 times over, so it is filtered to about 1 MHz
 xrpf pdio vgp vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcpf vgp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+* drive stages' P reference: 50 uA in a 1/8.5 copy of a 0.425 mA stage's P half and switch
+* 6 kOhm between drain and gate brings the diode's V_SD towards that of a stage's P half
+xsk sdio ibn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xssw stop vss vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=0.15 ad=1.19 as=1.19 pd=8.78 ps=8.78
+xsp sdrn sdio stop stop sky130_fd_pr__pfet_01v8 w=7.3 l=0.25 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xsrz sdrn sdio vss sky130_fd_pr__res_high_po w=1.41 l=24.3
+xsrf sdio vbs vss sky130_fd_pr__res_high_po w=0.35 l=20
+xcsf vbs vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 * the bias block sinks ibp, which this block does not use
 xibp ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -31,19 +39,15 @@ xnrf nref vgn vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcnf vgn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
 * four drive phases
-* The replica drives the I+ bank. Each integrator turns its input by 90 degrees, and its gain
-* is near one at 600 MHz, so the four banks see 0, 90, 180 and 270 degrees at similar levels.
-* The first stage drives the Q+ bank, which corrects the I+ bank's lag at the leakage-test
-* code, so it runs at four times the current of the others for a quarter of their noise. The
-* second and third stages run only while a sign pin calls for their phase.
-xint1 replica d90 vss vgp vdd vss canceller_integrator k=4 cl=1.85
-xint2 d90 d180 int2b vgp vdd vss canceller_integrator cl=0.27
-xint3 d180 d270 cqsb vgp vdd vss canceller_integrator cl=0.18
-xnor1 int2b cis cqs vdd vss canceller_nor
-* The stages' load resistors make them turn by up to 14 degrees more than 90 at 500 MHz. 150
-* ohm in front of the Q+ bank takes about 6 degrees off the angle at 500 MHz and 13 at
-* 1.1 GHz, which keeps it within 79 to 103 degrees at the three corners.
-xrq d90 dq sky130_fd_pr__res_generic_po w=2 l=6.2
+* The replica drives the I+ bank. An integrator gives the Q+ bank its drive, an inverter of
+* flat gain gives the I- bank its own, and a second integrator on the inverter's output
+* drives the Q- bank, so no drive passes more than two stages. The Q+ integrator stops while
+* CQS is set, the inverter runs while either sign pin is, and the Q- integrator while CQS
+* is, so no code runs more than two stages.
+xd90 replica d90 cqs vbs vdd vss canceller_integrator k=3 cl=3.3
+xd180 replica d180 invb vbs vdd vss canceller_inverter k=2.7 rl=1.5
+xd270 d180 d270 cqsb vbs vdd vss canceller_integrator k=2.7 cl=3.0
+xnor1 invb cis cqs vdd vss canceller_nor
 
 * sign and bit enables
 * A bit enables its cells on both banks of its axis; the sign pin biases the other bank's gates
@@ -65,32 +69,48 @@ xdq0 eq0b eq0 cq0 cen vdd vss canceller_enable
 * takes the replica's phase away from RFIN
 xip rfin replica cisb cis ei4b ei3b ei2b ei1b ei0b ei4 ei3 ei2 ei1 ei0 vgp vgn vdd vss canceller_bank
 xim rfin d180 cis cisb ei4b ei3b ei2b ei1b ei0b ei4 ei3 ei2 ei1 ei0 vgp vgn vdd vss canceller_bank
-xqp rfin dq cqsb cqs eq4b eq3b eq2b eq1b eq0b eq4 eq3 eq2 eq1 eq0 vgp vgn vdd vss canceller_bank
+xqp rfin d90 cqsb cqs eq4b eq3b eq2b eq1b eq0b eq4 eq3 eq2 eq1 eq0 vgp vgn vdd vss canceller_bank
 xqm rfin d270 cqs cqsb eq4b eq3b eq2b eq1b eq0b eq4 eq3 eq2 eq1 eq0 vgp vgn vdd vss canceller_bank
 .ends canceller
 
-* integrator: an NMOS into its load capacitance, self-biased through R_F
-* Its output conductance against 2.5 mS of load susceptance sets the quadrature error, so the
-* NMOS is at L 0.25 and the load is a degenerated source.
-.subckt canceller_integrator in out enb vgp vdd vss params: k=1 cl=0.3
-xcin in gate sky130_fd_pr__cap_mim_m3_1 w={22*sqrt(k)} l={22*sqrt(k)}
-* 10 kOhm for each 0.43 mA: with 1 pF it sets the gate within 10 ns of a shift in the output's
-* DC, so that a stage's start-up does not push the next out of saturation
-xrf out gate vss sky130_fd_pr__res_high_po w=1.41 l=42.3 m={k}
-* gm/ID 7 -> 42 uA/um at L 0.25, V_DS 0.6 (tt table), 10 um for each 0.43 mA
-xmn out gate vss vss sky130_fd_pr__nfet_01v8 w={10*k} l=0.25 nf={4*k} ad={1.81*k} as={1.81*k} pd={14.4*k} ps={14.4*k}
-* load: five cells' P halves for each 0.43 mA, on the cells' own bias
-xsw top enb vdd vdd sky130_fd_pr__pfet_01v8 w={35*k} l=0.15 nf={5*k} ad={10.2*k} as={10.2*k} pd={72.9*k} ps={72.9*k}
-xr top src vss sky130_fd_pr__res_high_po w=1.41 l=11.6 m={5*k}
-xmp out vgp src src sky130_fd_pr__pfet_01v8 w={46*k} l=0.25 nf={10*k} ad={7.34*k} as={7.34*k} pd={53.1*k} ps={53.1*k}
-* 7.2 kOhm to 0.75 V for each 0.43 mA holds the output's DC, which the drive's
-* rectification would otherwise walk off for microseconds after each start; it costs 6
-* degrees of quadrature at 600 MHz
-xrlh out vdd vss sky130_fd_pr__res_high_po w=1.41 l=74 m={k}
-xrll out vss vss sky130_fd_pr__res_high_po w=1.41 l=52.4 m={k}
-* cl beside the bank and the next stage sets a gain near one at 600 MHz
+* drive transconductor: an NMOS and a PMOS on one current, both driven
+* The kit's NMOS channel noise is about three times the PMOS's for the same g_m, so the PMOS
+* takes the larger share of the g_m. Driving both halves gives twice the g_m of one for the
+* current, and with it half the input-referred noise.
+.subckt canceller_gm in out enb vbs vdd vss params: k=1
+* N half, self-biased through R_F: 40 kOhm for each 0.425 mA settles the gate in 20 ns
+xcn in gn sky130_fd_pr__cap_mim_m3_1 w={16*sqrt(k)} l={16*sqrt(k)}
+xrf out gn vss sky130_fd_pr__res_high_po w=1.41 l={164/k}
+* gm/ID 6.5 -> 38 uA/um at L 0.25, V_DS 0.6 (tt table), 11.3 um for each 0.425 mA
+xmn out gn vss vss sky130_fd_pr__nfet_01v8 w={11.3*k} l=0.25 nf={2*k}
++ ad={0.819*(2*k+1)} as={0.819*(2*k+1)} pd={5.94*(2*k+1)} ps={5.94*(2*k+1)}
+* P half, its current mirrored from vbs
+* the coupling capacitor is 15 times the gate's, so the gate sees 0.94 of the drive
+xcp in gp sky130_fd_pr__cap_mim_m3_1 w={25*sqrt(k)} l={25*sqrt(k)}
+xrb vbs gp vss sky130_fd_pr__res_high_po w=0.35 l=20
+xsw src enb vdd vdd sky130_fd_pr__pfet_01v8 w={35*k} l=0.15 nf={5*k} ad={10.2*k} as={10.2*k} pd={72.9*k} ps={72.9*k}
+* gm/ID 8 -> 6.9 uA/um at L 0.25, V_SD 0.6 (tt table), 62 um for each 0.425 mA; L 0.25 for
+* an output conductance that keeps the integrators within 3 degrees of quadrature
+xmp out gp src src sky130_fd_pr__pfet_01v8 w={62*k} l=0.25 nf={10*k}
++ ad={0.899*(10*k+1)} as={0.899*(10*k+1)} pd={6.49*(10*k+1)} ps={6.49*(10*k+1)}
+.ends canceller_gm
+
+* integrator: the transconductor into cl beside its bank, for a gain near one at 600 MHz
+.subckt canceller_integrator in out enb vbs vdd vss params: k=1 cl=0.3
+xgm in out enb vbs vdd vss canceller_gm k={k}
 xcl out vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cl)} l={sqrt(500*cl)}
 .ends canceller_integrator
+
+* inverter: the transconductor into about 1/g_m of poly, AC-coupled to VSS
+* The poly is the bias block's kind, so g_m R_L, the gain, holds over the corners. Against
+* the 1.2 pF on the output it lags by about 19 degrees at 600 MHz, which the code solve
+* takes up with the measured axis responses.
+.subckt canceller_inverter in out enb vbs vdd vss params: k=1 rl=1
+xgm in out enb vbs vdd vss canceller_gm k={k}
+xrl out rlb vss sky130_fd_pr__res_high_po w=5.73 l={rl} m=2
+* 20 pF, 13 ohm at 600 MHz
+xcb rlb vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+.ends canceller_inverter
 
 * bank: one drive phase, 5 bits of 1 to 16 cells
 * The gates are AC-coupled from the drive, 1.8 pF against about 0.2 pF of gates, and biased
