@@ -27,8 +27,8 @@ SHORT = 20e-9
 def canceller_reader(session):
     """rfin(code, signs) -> {frequency: complex RFIN voltage} with the replica on, no leakage.
 
-    signs, when given, sets the sign pins of a zero code, which turns on the quadrature
-    stages of the negative banks without enabling a cell.
+    signs, when given, sets the sign pins of a zero code, which runs the drive stages of
+    those signs without enabling a cell.
     """
     def rfin(code, frequencies=(fe.F_LEAK,), signs=None):
         fe.set_params(session, dict(fe.sign_params(*code, signs), a_src=0, a_rep_ac=fe.REPLICA))
@@ -90,7 +90,7 @@ def sweep(env, workdir):
             print(f"phase {phase:3d} deg: code ({code[0]:+3d}, {code[1]:+3d}), rejection {rejection:.1f} dB")
 
         # the supply of the codes with the most cells, on each pair of signs, since the
-        # negative banks also run quadrature stages
+        # signs also choose the drive stages that run
         candidates = {}
         for _, code, _ in rows:
             signs = (code[0] < 0, code[1] < 0)

@@ -44,7 +44,9 @@ xcnf vgn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 * drives the Q- bank, so no drive passes more than two stages. The Q+ integrator stops while
 * CQS is set, the inverter runs while either sign pin is, and the Q- integrator while CQS
 * is, so no code runs more than two stages.
+* 1.28 mA at tt, about 125 ohm input-referred; it also carries the test code's Q correction
 xd90 replica d90 cqs vbs vdd vss canceller_integrator k=3 cl=3.3
+* 1.15 mA each, which holds the phase sweep's heaviest code under 55 mW at tt
 xd180 replica d180 invb vbs vdd vss canceller_inverter k=2.7 rl=1.5
 xd270 d180 d270 cqsb vbs vdd vss canceller_integrator k=2.7 cl=3.0
 xnor1 invb cis cqs vdd vss canceller_nor

@@ -459,6 +459,62 @@ RFIN capacitance
    has 2.75 pF at 525 MHz (s11 at tt, e15b199) against the 1.8 pF asked. S11 keeps 1.4 dB
    of margin. The LNTA alone has about 2 pF, so the canceller cannot reach 1.8 pF by itself.
 
+Canceller drives
+----------------
+
+The figures below come from ``signoff sim`` of the nf, phase and leak benches on the
+extracted core at the commit named, or, where a design deck is named, from a deck that
+solves the code as the nf bench does at 45 degree steps and that the project does not keep.
+The nf bench solves the code for the leakage at 90,
+180 and 270 degrees to the replica as well as in phase, and takes the noise figure at each
+code with the test code's trim (row nf_leakage_phase, 7 dB at 27 and 85 C).
+
+Noise figure away from the replica's phase
+   The nf bench solved the code for the leakage in phase with the replica only, where the
+   I+ bank carries it. With the leakage turned, the second cut gave 13.6 dB at tt, 16.2 dB
+   at ss and 11.7 dB at ff at 85 C, and the canceller held up to 30 times the antenna's
+   noise, each time at 270 degrees (design deck on e437cca). Each quadrature stage was one
+   NMOS into its load, and the kit's NMOS channel noise is about three times the PMOS's for
+   the same g_m, so the first stage alone was about 290 ohm input-referred against the
+   replica's 50 ohm, and the 150 ohm of poly in front of the Q+ bank added 86 ohm. The Q-
+   bank's drive passed all three stages, and an integrator has more gain at 525 MHz, where
+   the noise is taken, than at the 600 MHz the code is solved at.
+
+Attempt 1: both halves driven, still a chain
+   Each stage became an NMOS (L 0.15) and a PMOS (L 0.18) on one current, both driven, which
+   gives twice the g_m for the current. A stage at 1.8 mA came to about 100 ohm. The worst
+   phase was still 8.2 to 9.3 dB at 85 C (design deck), the chain's gain spread (0.76 to
+   1.23 a stage from ss, 85 C to ff, 85 C) left the Q- bank short at ss (18.6 dB in the
+   phase sweep at 270 degrees), the stages' output conductance took the axis angle at ff to
+   14.5 degrees from quadrature, and three stages at 1.8 mA took the sweep's heaviest code
+   to 59.9 mW at tt. Not kept.
+
+Attempt 2: an inverter for the I- drive
+   The I- drive is now the same transconductor into about 1/g_m of res_high_po, AC-coupled
+   to VSS, so its gain is flat and holds over the corners, and the Q- drive an integrator on
+   the inverter's output. Both halves are at L 0.25, whose lower output conductance keeps
+   the integrators within 4 degrees of quadrature. No drive passes more than two stages, and since the Q+ integrator
+   stops while CQS is set, no code runs more than two. The inverter lags by about 19 degrees
+   against the 1.2 pF on its output, which the solve takes up. Degenerating the N halves by
+   0.25 V was tried on this cut and raised a stage's noise from 125 to 147 ohm, because the
+   PMOS's share grew as the N half's g_m fell. At 1.28 mA (Q+) and 1.15 mA (inverter and Q-)
+   the worst phase is 8.05 dB (tt), 8.29 dB (ss) and 8.25 dB (ff) at 85 C and 7.39 dB at tt,
+   27 C, always at 270 degrees, with the heaviest code of the sweep at 54.05 mW at tt
+   (d3aae43). Kept: it is the best figure within the power row.
+
+Attempt 3: drive gains of 1.25 to 1.3
+   More drive on the three stage-driven banks needs fewer cells for a code, and the stage's
+   current does not change with its gain. The worst phase fell by 0.10 dB (tt) and 0.15 dB
+   (ss) at 85 C, but the banks compress at 0.25 V of drive: the transient at the sweep's
+   worst phase rejected 17.0 dB at its AC code at tt, against 32.2 dB at unit gain, and the
+   N halves' margin fell to 0.040 V at ff (on d3aae43 with those gains). Not kept.
+
+The noise figure away from the replica's phase stays above 7 dB. What is left is about half
+the stages' own noise (125 to 210 ohm each, input-referred at tt, against the replica's
+50 ohm) and half the cells that such a code turns on beyond the test code's. More current
+in the stages would lower the first, and the power row at the sweep's heaviest code leaves
+about 1 mW for it.
+
 Model
 -----
 

@@ -6,7 +6,8 @@ reading of the plan added two cases (S1, S2). The first cut was reviewed once it
 landed (R14 to R21), and the blocks' shortest benches were then run at corners that
 cross the locked ones (C1 to C3). The built design, with the core drawn and the model in
 place, was reviewed once more (R22 to R27), and so was the canceller's second cut, by
-reading and hand calculation only (R28 to R32). Each finding below names the case that
+reading and hand calculation only (R28 to R32), and its noise away from the replica's
+phase by the nf bench (R33). Each finding below names the case that
 fails, how serious it is, what was done, and the run that now shows it. Figures quoted
 here come from the schematic unless the extracted core is named, and name the bench and
 corner that made them.
@@ -270,31 +271,37 @@ corner that made them.
        canceller's code. CI 900a02a still took 108.8 CPU minutes against 100.
      - The README's CPU table; ``signoff-cpu`` in ``signoff/pending``.
    * - R30
-     - The quadrature stages are integrators in a chain, so the Q+, I- and Q- drives
-       fall to about 0.55, 0.30 and 0.16 of their 600 MHz levels at 1.1 GHz (LO 1.0 GHz),
+     - The quadrature stages were integrators in a chain, so the Q+, I- and Q- drives
+       fell to about 0.55, 0.30 and 0.16 of their 600 MHz levels at 1.1 GHz (LO 1.0 GHz),
        where the I- and Q- banks would need about 53 and 98 units for the leakage, and
-       rise by 1.2 to 1.7 times at 0.5 GHz, where the Q- bank's N halves near triode at
+       rose by 1.2 to 1.7 times at 0.5 GHz, where the Q- bank's N halves neared triode at
        ss. No row judges the leakage away from 600 MHz.
      - serious
-     - Not yet fixed; flat-gain stages for the I- and Q- drives are the fix. The phase
-       sweep of the sign-off runs at 600 MHz only. One run of it with the leakage at
-       1.1 GHz (a copy of 2679531 with the leakage frequency changed, not kept) left 17 of
-       the 24 phases under 20 dB at tt and 19 at ss, the worst 3.1 and 2.3 dB at 270
-       degrees, where the Q- bank is at full scale.
+     - Partly fixed. The I- drive is now an inverter of flat gain, and the Q- drive one
+       integrator on it: at 1.1 GHz the I-, Q+ and Q- banks' units are 0.96, 0.60 and 0.56
+       of the I+ bank's at tt (AC at RFIN, a design deck run on d3aae43, not kept). No
+       phase sweep at 1.1 GHz has been run on this circuit.
      - ``canceller-band`` in ``signoff/pending``.
    * - R31
-     - With CEN low the first quadrature stage still draws about 1.95 mA, and the leak
+     - With CEN low the first quadrature stage still drew about 1.95 mA, and the leak
        bench's canceller current is on minus off, so it leaves that out.
      - minor
-     - Kept, so that the Q+ drive holds its level when the canceller turns on; the
-       datasheet gives the figure.
+     - Kept for the Q+ integrator, which runs while CQS is low whatever CEN is, so that
+       the Q+ drive holds its level when the canceller turns on; the datasheet gives its
+       current.
      - The datasheet's canceller section.
    * - R32
      - The comment beside the lag resistor in front of the Q+ bank gave 65 ohm for the
        149 ohm drawn.
      - minor
-     - Corrected.
+     - The resistor is gone with the drive stages of d3aae43 (R33).
      - ``circuits/canceller.spice``.
+   * - R33
+     - Leakage at 90 to 270 degrees: the stage-driven banks' noise took NF to 11.7 to
+       16.2 dB at 85 C.
+     - serious
+     - Both halves of each stage driven, an inverter for I-: 8.05 to 8.29 dB, unmet.
+     - nf_leakage_phase in ``signoff/pending``.
    * - C1
      - Slow transistors with fast passives, cold (ss, 1.71 V, -40 C, low res and cap), and
        slow and hot (ss, 1.71 V, 85 C, high res and cap).

@@ -102,7 +102,7 @@ The search starts with the top bit and decides one bit per read:
 
 The result is the highest code whose CG reading does not exceed the CS reading. The
 first read, at code 8, gives the mismatch before trim, and the read at the final code
-gives the mismatch after trim. The tt run of CI 44b252e went as follows.
+gives the mismatch after trim. The tt run of CI d3aae43 went as follows.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ gives the mismatch after trim. The tt run of CI 44b252e went as follows.
      - Decision
    * - 1
      - 8 (1000)
-     - +0.318 dB
+     - +0.510 dB
      - TRIM3 cleared
    * - 2
      - 4 (0100)
@@ -122,14 +122,14 @@ gives the mismatch after trim. The tt run of CI 44b252e went as follows.
      - TRIM2 kept
    * - 3
      - 6 (0110)
-     - -0.134 dB
-     - TRIM1 kept
-   * - 4
-     - 7 (0111)
      - above 0 dB
-     - TRIM0 cleared, final code 6
+     - TRIM1 cleared
+   * - 4
+     - 5 (0101)
+     - -0.182 dB
+     - TRIM0 kept, final code 5
 
-Reads 2 and 4 are given by their decision, because the bench prints only the first
+Reads 2 and 3 are given by their decision, because the bench prints only the first
 mismatch and the one at the final code. A part takes 4 reads, and 5 when it ends at
 code 0, the only code that the search does not try. Every read follows a write to
 TRIM[3:0], and the final code is written last.
@@ -147,9 +147,9 @@ than the measured step between the two. A part passes when both of these checks 
 * A part that ends at code 0 must have at most one step (+0.38 dB) of mismatch left,
   and a part that ends at code 15 at most one step (-0.23 dB).
 
-The bank on transistors moves less than the resistor ratio says. In CI 44b252e the
-readings at codes 8 and 6 differ by 0.45 dB at tt against the bank's 0.59 dB, and those
-at codes 8 and 1 by 1.70 dB at ff against 2.27 dB, both about a quarter short, which the
+The bank on transistors moves less than the resistor ratio says. In CI d3aae43 the
+readings at codes 8 and 5 differ by 0.69 dB at tt against the bank's 0.90 dB, and those
+at codes 8 and 0 by 1.98 dB at ff against 2.64 dB, both about a quarter short, which the
 step check allows for.
 
 A part that fails is binned as a trim failure and not shipped. The procedure raises one
@@ -231,11 +231,12 @@ calls.
 Results
 -------
 
-Each row below comes from the ``cgnr`` runs of CI 44b252e (``bash .ci/run`` on a clean
-clone), which simulate the LNTA core extracted from its layout (capacitance only) and
-the other blocks as schematics with estimated wire loads. The bench solves the
-canceller's test code, trims through an ngspice session in place of the tester, then
-runs the CG-noise rejection transient at the trimmed code, all with the canceller on.
+Each row below comes from the ``cgnr`` runs of CI d3aae43 (``bash .ci/run`` on a clean
+clone of commit d3aae43), which simulate the LNTA core extracted from its layout
+(capacitance only) and the other blocks as schematics with estimated wire loads. The
+bench solves the canceller's test code, trims through an ngspice session in place of the
+tester, then runs the CG-noise rejection transient at the trimmed code, all with the
+canceller on.
 The mismatch is CG over CS in dB, and a negative figure means the CG output is the
 smaller. The bench prints the columns as ``trim_code``, ``mismatch_before_db``,
 ``mismatch_after_db`` and ``rejection_db``.
@@ -250,23 +251,23 @@ smaller. The bench prints the columns as ``trim_code``, ``mismatch_before_db``,
      - Mismatch after
      - CG-noise rejection
    * - tt, 1.8 V, 27 C
-     - 6
-     - +0.318 dB
-     - -0.134 dB
-     - 28.3 dB
+     - 5
+     - +0.510 dB
+     - -0.182 dB
+     - 21.8 dB
    * - ss, 1.71 V, -40 C
      - 8
-     - -0.050 dB
-     - -0.050 dB
-     - 28.5 dB
+     - -0.097 dB
+     - -0.097 dB
+     - 20.3 dB
    * - ff, 1.89 V, 85 C
-     - 1
-     - +1.480 dB
-     - -0.221 dB
-     - 23.9 dB
+     - 0
+     - +1.744 dB
+     - -0.232 dB
+     - 21.2 dB
 
 At ss the search ended at code 8, so both figures are the same read. The five mismatch
-samples at tt trimmed to codes 5 to 7 and gave 26.4 to 32.1 dB. In CI e85ce42, with the
+samples at tt trimmed to codes 4 and 5 and gave 18.0 to 24.9 dB. In CI e85ce42, with the
 canceller off during the trim, the ss run also printed the rejection with TRIM forced to
 the ends of the bank, 17.4 dB at code 0 and 19.3 dB at code 15. Each run trims at the
 corner's temperature. A part trimmed at one temperature and used at another was not

@@ -19,73 +19,89 @@ RFIN ---+------||------+-- CG (lnta_core) --+ (C_eq) LO0..3  +-- TIA CG-Q --+   
         |              +-- CS + cascode ----+-||- CS mixer -+-- TIA CS-I --+
         |                    R_CS load                LO0..3 +-- TIA CS-Q --+
         +-- DC return sink (lnta)            LO drivers: two inverters per phase and mixer
-        +-- canceller output: four banks of complementary cells <-- REPLICA, and 90/180/270 degree stages
+        +-- canceller output: four banks of complementary cells <-- REPLICA, 90 degree integrator,
+                                                                   180 degree inverter, 270 degree integrator
 bias: beta multiplier + start-up --> every block; TRIM[3:0] --> CG TIA R_F and C_F banks
 ```
 
 ## Results
 
-Figures from the CI run of commit 900a02a on 2026-12-20 (`bash .ci/run` on a clean
-clone with an empty HOME), where `signoff run signoff/peplex.toml` ended SIGNOFF PASS,
-`signoff run signoff/lnta_core.toml` ended SIGNOFF PASS and `signoff run
-signoff/lnta_core_rc.toml` ended SIGNOFF OPEN. Every transistor figure comes from
-ngspice with the LNTA core extracted from its layout (capacitance only) and the other
-blocks on their schematics with estimated wire loads and the gate resistance of their
-RF devices. The noise figure is an estimate from .noise folded over the 4-phase mixer's
-harmonics by the model, and the model's rows come from the model bench. Each column gives
-the worst value at that corner, over its temperatures where the row names them, and over
-the five mismatch samples for the mismatch row. `doc/datasheet.rst` has the same figures
-and the curves.
+Figures from the CI run of commit d3aae43 on 2026-12-21 (`bash .ci/run` on a clean
+clone with an empty HOME), where `signoff run signoff/lnta_core.toml` ended SIGNOFF PASS
+and `signoff run signoff/lnta_core_rc.toml` and `signoff run signoff/peplex.toml` ended
+SIGNOFF OPEN, each with one row open and in `signoff/pending`. Every transistor figure
+comes from ngspice with the LNTA core extracted from its layout (capacitance only) and the
+other blocks on their schematics with estimated wire loads and the gate resistance of
+their RF devices. The noise figure is an estimate from .noise folded over the 4-phase
+mixer's harmonics by the model, and the model's rows come from the model bench. Each
+column gives the worst value at that corner, over its temperatures where the row names
+them, and over the five mismatch samples for the mismatch row. The transmitter leakage is
+in phase with the replica except in the nf_leakage_phase row below. `doc/datasheet.rst`
+has the same figures and the curves.
 
 | Row | Limit | tt | ss | ff | Worst at | Status |
 |---|---|---|---|---|---|---|
-| gain, conversion gain to the I output | at least 20 dB | 24.61 | 25.53 | 22.10 | ff | met |
-| s11, worst from 0.4 to 1.0 GHz | at most -7 dB | -8.57 | -7.85 | -8.49 | ss | met |
-| nf, DSB noise figure at -40, 27 and 85 C | at most 7 dB | 6.73 | 6.92 | 6.91 | ss, 85 C | met |
-| cg_rejection, CG-noise rejection after trim | at least 15 dB | 21.9 | 20.3 | 21.3 | ss | met |
-| cg_rejection_mismatch, five samples | at least 15 dB | 20.2 | | | tt, sample 5 | met |
-| leak_rejection, canceller on against off | at least 20 dB | 31.5 | 35.1 | 28.8 | ff | met |
-| power, canceller on | at most 55 mW | 48.4 | | | tt | met |
-| duplex_typical, tone gain with the leakage cancelled | at least 20 dB | 24.60 | | | tt | met |
-| duplex, the same at every corner | at least 20 dB | 24.60 | 25.62 | 22.09 | ff | met |
+| gain, conversion gain to the I output | at least 20 dB | 24.61 | 25.50 | 22.10 | ff | met |
+| s11, worst from 0.4 to 1.0 GHz | at most -7 dB | -8.75 | -8.00 | -8.68 | ss | met |
+| nf, DSB noise figure at -40, 27 and 85 C, leakage in phase with the replica | at most 7 dB | 6.75 | 6.92 | 6.89 | ss, 85 C | met |
+| cg_rejection, CG-noise rejection after trim | at least 15 dB | 21.8 | 20.3 | 21.2 | ss | met |
+| cg_rejection_mismatch, five samples | at least 15 dB | 18.0 | | | tt, sample 1 | met |
+| leak_rejection, canceller on against off | at least 20 dB | 37.1 | 40.5 | 29.1 | ff | met |
+| power, canceller on | at most 55 mW | 47.6 | | | tt | met |
+| duplex_typical, tone gain with the leakage cancelled | at least 20 dB | 24.63 | | | tt | met |
+| duplex, the same at every corner | at least 20 dB | 24.63 | 25.60 | 22.12 | ff | met |
 | tia_dm_stability, differential phase margin | at least 45 deg | 75.1 | 75.0 | 75.8 | ss, 85 C | met |
 | tia_cm_stability, common-mode phase margin | at least 45 deg | 74.9 | 76.0 | 74.3 | ff, -40 C | met |
 | bias_startup_time | at most 10 us | 0.78 | 1.16 | 0.47 | ss, -40 C | met |
 | bias_startup_level | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | | met |
-| model_agreement, model against the receiver transient | at most 1 dB | 0.35 | 0.03 | 0.87 | ff | met |
-| iip3_effective, stretch (model) | at least +10 dBm | +12.1 | +7.9 | +20.0 | ss | unmet at ss, gates nothing |
-| canceller_nf_penalty, stretch (model) | at most 1 dB | 0.84 | 0.77 | 0.85 | ff | met |
-| lnta_s11, S11 of the extracted LNTA (lnta_core, and lnta_core_rc with resistance) | at most -7 dB | -8.57 | -7.85 | -8.49 | ss | met |
+| model_agreement, model against the receiver transient | at most 1 dB | 0.35 | 0.06 | 0.88 | ff | met |
+| iip3_effective, stretch (model) | at least +10 dBm | +11.1 | +10.3 | +12.9 | ss | met, gates nothing |
+| canceller_nf_penalty, stretch (model) | at most 1 dB | 0.86 | 0.78 | 0.83 | tt | met |
+| lnta_s11, S11 of the extracted LNTA (lnta_core) | at most -7 dB | -8.75 | -8.00 | -8.68 | ss | met |
+| lnta_s11, the same with resistance extracted (lnta_core_rc) | at most -7 dB | -9.08 | -8.23 | -9.07 | ss | met |
 
-The trim moves with the corner, and rx and leak take the gain at the code that the
-production trim's search finds there (7 at tt, 11 at ss and 0 at ff). The noise figure
-meets 7 dB at all nine points, at worst 6.92 dB at ss, 85 C. It fell by 0.23 to 0.29 dB
-at 85 C against CI 44b252e, because the canceller's second cut holds 0.57 to 0.62 of the
-antenna's noise at its test code instead of 0.69 to 0.77, and C_eq went from 2.3 to
-2.0 pF, which gives up CG-noise rejection (20.2 to 21.9 dB, from 23.9 to 28.5 dB) for
-noise figure. The model's own figure is 5.79 dB (tt, 27 C), 5.07 dB (ss, -40 C) and
-6.54 dB (ff, 85 C).
+The trim moves with the corner. rx, leak, nf and model take the gain at the code that the
+production trim's search finds from AC readings of the split LNTA and TIA decks (7 at tt,
+11 at ss and 0 at ff). The production trim as the tester runs it, on the whole receiver's
+transient in cgnr through its simulated tester, finds 5 at tt, 8 at ss and 0 at ff, and
+the CG-noise rejection rows hold at those codes. With the leakage in phase with the
+replica the noise figure meets 7 dB at all nine points, at worst 6.92 dB at ss, 85 C. The
+canceller then holds 0.57 to 0.63 of the antenna's noise at the same temperature, and the
+TIAs and combiner 0.49 to 0.68. The model's own figure is 5.81 dB (tt, 27 C), 5.09 dB
+(ss, -40 C) and 6.52 dB (ff, 85 C).
 
-The canceller's second cut drives four banks of complementary cells, one for each sign of
-each axis, from the replica and from three quadrature stages (`doc/datasheet.rst`,
-Canceller). Swept over the leakage's phase in 24 steps of 15 degrees, with the code solved
-and refined from AC at RFIN at each, it rejects -20 dBm of leakage by at least 24.2 dB at
-tt, 29.1 dB at ss and 21.2 dB at ff, and its I+ and Q+ axes are 79 to 103 degrees apart
-from 0.5 to 1.1 GHz. At tt the worst phase (90 degrees) gives 23.4 dB in the receiver
-transient at its AC code. At the code of the sweep that draws the most, the macro takes
-50.1 mW at tt in transient (34.7 mW at ss and 71.3 mW at ff, where the row does not apply).
+With the leakage far from the replica's phase the noise figure fails 7 dB (row
+nf_leakage_phase, below). The code there takes the Q+, I- or Q- bank, whose drive comes
+from active stages, and the stages' noise enters RFIN with the antenna's. Of the phases
+that the nf bench runs, 270 degrees is the worst at every point: 7.39, 7.63 and 7.25 dB
+at tt, ss and ff at 27 C, and 8.05, 8.29 and 8.25 dB at 85 C. At 90 and 180 degrees the
+figure meets 7 dB at 27 C (6.43 to 6.99 dB) and misses it at 85 C (7.14 to 7.75 dB). At
+270 degrees the canceller holds 1.72 to 2.11 of the antenna's noise at the same
+temperature, against 0.57 to 0.63 at the test code.
 
-Several figures lie outside the locked rows and stand in `signoff/pending`. At LO 1.0 GHz
-with the 500 MHz trim code the noise figure is 6.75 to 7.31 dB at 27 C and 7.69 to
-8.19 dB at 85 C. The canceller holds 0.57 to 0.62 of the antenna's noise at its test
-code, against the 0.5 aimed at, and the macro alone puts 2.58 to 3.08 pF on RFIN against
-1.8 pF. The DC that the canceller leaves at RFIN reaches 7 to 9% of the CG current at full
-scale on one axis at ss and ff. Two faults that the review of the second cut found are
-open: no bench of the sign-off steps a sign pin, and one run that did left the CG current
-still moving 2 us after the step. And the integrating quadrature stages leave the negative
-banks short of the leakage at 1.1 GHz, where one run of the sweep left 17 of the 24 phases
-under 20 dB at tt.
-The whole sign-off took 108.8 CPU minutes against 100 (below).
+The canceller drives four banks of complementary cells, one for each sign of each axis:
+the I+ bank from the replica, the Q+ bank from an integrator, the I- bank from an inverter
+of flat gain, and the Q- bank from a second integrator on the inverter's output
+(`doc/datasheet.rst`, Canceller). Each stage drives both halves of its devices, so an NMOS
+and a PMOS share one current and both transconduct. Swept over the leakage's phase in 24
+steps of 15 degrees, with the code solved and refined from AC at RFIN at each, it rejects
+-20 dBm of leakage by at least 28.1 dB at tt, 29.6 dB at ss and 27.4 dB at ff, and its I+
+and Q+ axes are within 4 degrees of quadrature from 0.5 to 1.1 GHz. At tt the worst phase
+(315 degrees) gives 32.2 dB in the receiver transient at its AC code. At the code of the
+sweep that draws the most, the macro takes 54.05 mW at tt in transient (40.4 mW at ss and
+75.5 mW at ff, where the row does not apply).
+
+Several figures lie outside the locked rows and stand in `signoff/pending`. The noise
+figure fails 7 dB with the leakage away from the replica's phase, as above. At LO 1.0 GHz
+with the 500 MHz trim code the noise figure is 6.77 to 7.30 dB at 27 C and 7.66 to
+8.18 dB at 85 C. The canceller holds 0.57 to 0.63 of the antenna's noise at the same
+temperature at its test code, against the 0.5 aimed at, and the macro alone puts 2.50 to
+2.99 pF on RFIN against 1.8 pF. The DC that the canceller leaves at RFIN reaches 7 to 9%
+of the CG current at full scale on one axis at ss and ff. No bench of the sign-off steps a
+sign pin, and one run that did left the CG current still moving 2 us after the step. The
+Q+ and Q- drives are integrators, so at 1.1 GHz their banks give 0.60 and 0.56 of the I+
+bank's current per unit at tt, and no phase sweep at 1.1 GHz has been run on this circuit.
+The whole sign-off took 100.8 CPU minutes against 100 (below).
 
 The project adds rows of its own:
 
@@ -93,20 +109,22 @@ The project adds rows of its own:
 |---|---|---|---|---|---|---|
 | tia_startup_cg, CG TIA output common mode settled | at most 10 us | 0.78 | 1.16 | 0.47 | ss, -40 C | met |
 | tia_startup_cs, CS TIA output common mode settled | at most 10 us | 0.78 | 1.16 | 0.47 | ss, -40 C | met |
-| canceller_p_headroom, cells' P halves, least V_SD - V_DSsat | at least 0 V | 0.490 | 0.642 | 0.296 | ff | met |
-| canceller_n_headroom, cells' N halves, least V_DS - V_DSsat | at least 0 V | 0.134 | 0.124 | 0.112 | ff | met |
-| canceller_stage_headroom, quadrature stages, least V_DS - V_DSsat | at least 0 V | 0.178 | 0.272 | 0.026 | ff | met |
-| canceller_enable_settling, CG current within 1% after CEN rises | at most 1 us | 0.190 | 0.380 | 0.002 | ss | met |
-| canceller_code_settling, CG current within 1% after a 16-unit bit toggles | at most 1 us | 0.265 | 0.408 | 0.095 | ss | met |
-| canceller_phase_rejection, least AC rejection over 24 leakage phases | at least 20 dB | 24.2 | 29.1 | 21.2 | ff | met |
-| canceller_axis_angle, I+ to Q+ angle's departure from 90 degrees at 0.5 and 1.1 GHz | at most 15 deg | 8.1 | 10.9 | 12.6 | ff | met |
-| canceller_power_worst_code, power at the sweep's heaviest code | at most 55 mW | 50.1 | | | tt | met |
+| canceller_p_headroom, cells' P halves, least V_SD - V_DSsat | at least 0 V | 0.495 | 0.585 | 0.380 | ff | met |
+| canceller_n_headroom, cells' N halves, least V_DS - V_DSsat | at least 0 V | 0.120 | 0.115 | 0.087 | ff | met |
+| canceller_stage_headroom, drive stages, least V_DS - V_DSsat | at least 0 V | 0.365 | 0.363 | 0.358 | ff | met |
+| canceller_enable_settling, CG current within 1% after CEN rises | at most 1 us | 0.228 | 0.416 | 0.002 | ss | met |
+| canceller_code_settling, CG current within 1% after a 16-unit bit toggles | at most 1 us | 0.287 | 0.413 | 0.110 | ss | met |
+| canceller_phase_rejection, least AC rejection over 24 leakage phases | at least 20 dB | 28.1 | 29.6 | 27.4 | ff | met |
+| canceller_axis_angle, I+ to Q+ angle's departure from 90 degrees at 0.5 and 1.1 GHz | at most 15 deg | 2.4 | 2.0 | 3.9 | ff | met |
+| canceller_power_worst_code, power at the sweep's heaviest code | at most 55 mW | 54.05 | | | tt | met |
+| nf_leakage_phase, DSB noise figure with the leakage at 90, 180 and 270 degrees, 27 and 85 C | at most 7 dB | 8.05 | 8.29 | 8.25 | ss, 85 C | unmet, pending |
 | rc_cs_current, CS current, core extracted with resistance against the schematic | at most 2% | 0.65 | 0.50 | 1.05 | ff | met |
 | rc_cs_path, CS-path signal at 525 MHz, the same comparison | at most 0.2 dB | 0.35 | 0.32 | 0.43 | ff | unmet, pending |
 | rc_cs_finger_spread, spread of the 160 CS finger currents, resistance extracted | at most 2% | 0.68 | 0.61 | 0.77 | ff | met |
 
-The canceller's headroom rows replace the first cut's tail and pair rows, whose devices
-the second cut no longer has. The three rc rows come from `benches/rcheck.py` in
+The nf_leakage_phase row solves the code for each phase from one set of AC readings at
+RFIN and takes the noise figure at it with the trim and TIA noise of the test code, at 27
+and 85 C. The three rc rows come from `benches/rcheck.py` in
 `signoff/lnta_core_rc.toml`, which extracts the core with resistance and compares it with
 the same deck on the schematic core. The receiver's benches stay on the capacitance-only
 extraction. The CS path loses 0.32 to 0.43 dB there, of which about 0.19 dB is the drawn
@@ -115,18 +133,18 @@ strips' own diffusion and licon resistance, which no routing removes
 (`doc/design_notes.rst`, Drawn core).
 
 The drawn core is 65.6 by 53.2 um (3488 um2). Five faults are planted, each a patch that
-the sign-off applies to a copy, and CI 900a02a caught all five. The TIA's Miller
+the sign-off applies to a copy, and CI d3aae43 caught all five. The TIA's Miller
 capacitors drawn a tenth as wide took the common-mode margin to 17.1 degrees. The DC
-return sink's source wired to VSS, which shorts its degeneration, took S11 to -3.1 dB.
+return sink's source wired to VSS, which shorts its degeneration, took S11 to -3.0 dB.
 That fault also moves the model. Run on its own at tt on the code of commit 0236d69, it
 took the model's NF from 5.93 to 11.9 dB and its gain from 25.1 to 18.7 dB, against
-16.8 dB from the receiver transient. The canceller's quadrature stages with their load
-resistors drawn a tenth as long turn by well over 90 degrees, which took the phase sweep's
-worst rejection to 1.6 dB (ss), 4.4 dB (tt) and 9.4 dB (ff) and its axes 27 to 43
-degrees from quadrature. The CG device drawn without its deep n-well shorted RFIN to the
-substrate, which LVS refused. The via1 and via2 of one CS half's source bus left out, so
-that its sources reach vss through metal1 and the tap walls, took the CS finger spread
-to 18.1 to 21.5% with resistance extracted. Peplex has no logic, so it has no RTL, no OpenROAD flow
+16.8 dB from the receiver transient. The canceller's inverter with its coupling capacitor
+left out floats its load resistor and integrates, which moves the I- drive by about 50
+degrees, and took the phase sweep's worst rejection to -7.0 dB (tt), -9.8 dB (ss) and
+-12.4 dB (ff). The CG device drawn without its deep n-well shorted RFIN to the substrate,
+which LVS refused. The via1 and via2 of one CS half's source bus left out, so that its
+sources reach vss through metal1 and the tap walls, took the CS finger spread to 18.1 to
+21.5% with resistance extracted. Peplex has no logic, so it has no RTL, no OpenROAD flow
 and no logic fault.
 
 ## Sign-off
@@ -137,10 +155,10 @@ line reads SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN at
 and every row that is not met, and every part not built yet, stands in `signoff/pending`
 with its reason, which CI prints.
 
-CI 900a02a ran the three configurations two simulations at a time (`-j 2`) on this
-8-core machine. `signoff run signoff/peplex.toml` took 3214 s of wall time and
-99.8 CPU minutes, `signoff/lnta_core.toml` 28 s and 0.8, and
-`signoff/lnta_core_rc.toml` 279 s and 8.1, so 108.8 CPU minutes in all
+CI d3aae43 ran the three configurations two simulations at a time (`-j 2`) on this
+8-core machine. `signoff run signoff/peplex.toml` took 2963 s of wall time and
+92.7 CPU minutes, `signoff/lnta_core.toml` 16 s and 0.5, and
+`signoff/lnta_core_rc.toml` 276 s and 7.7, so 100.8 CPU minutes in all
 against the 100 that keep the whole run inside 120 minutes on a 2-core machine. The
 totals are those that `/usr/bin/time` printed in `.ci/run`, user and system time
 together. A command bench prints its own CPU minutes, simulators included, and the rest
@@ -149,29 +167,29 @@ work, stands in one row, so the table adds up to the totals.
 
 | Configuration | Bench | Kind | What it runs | Runs | CPU minutes |
 |---|---|---|---|---|---|
-| peplex | cgnr | command | code solve in the LNTA deck, production trim through the simulated tester with the canceller on, then one transient with the two current tones | 8 | 39.3 |
+| peplex | cgnr | command | code solve in the LNTA deck, production trim through the simulated tester with the canceller on, then one transient with the two current tones | 8 | 35.6 |
 | peplex | enable | command | CEN and then the 16-unit bits stepped at the test code with the LO static, 10 us | 3 | 1.8 |
-| peplex | leak | command | code solve and AC trim search, leakage alone, both axes, solve, refinement, the duplex run, and the one-cell canceller deck | 3 | 11.8 |
-| peplex | model | command | the model's block simulations (LNTA deck, TIA deck, power sweeps) and one 60 ns receiver transient | 3 | 4.7 |
-| peplex | nf | command | code solve and refinement in the LNTA deck, AC trim search, .noise of the LNTA and canceller at RF harmonics and of the TIAs, folded by the model; again at LO 1.0 GHz with the same codes at 27 and 85 C | 9 | 11.6 |
-| peplex | phase | command | AC at RFIN on the LNTA deck: each bank's zero and known code, then the code solved and refined at 24 leakage phases, the supply at the heaviest codes; a 40 ns receiver transient at the code that draws the most, and at tt the leakage at the worst phase off and on | 3 | 7.3 |
-| peplex | rx | command | code solve and AC trim search in the LNTA and TIA decks, operating point, one 60 ns receiver transient with the -60 dBm tone | 3 | 6.0 |
-| peplex | fault quadrature_load_resistors_tenth | command | phase on the quadrature-stage load patch | 3 | 8.3 |
-| peplex | s11, stab, start, the faults on stab and s11, extraction and signoff's own work | deck | the decks' runs (3, 6 and 6, and 6 and 3 under the faults), the core's extraction, DRC and LVS | | 8.9 |
-| lnta_core | lnta_s11, the deep n-well fault, extraction and signoff's own work | deck | `benches/s11.sp` on the core's extraction (3 runs), DRC, LVS and the fault's LVS | | 0.8 |
-| lnta_core_rc | rcheck | command | operating point and AC at 525 MHz of the LNTA with the core extracted with resistance, and again with the schematic core | 3 | 1.9 |
-| lnta_core_rc | fault cs_source_vias_left_out | command | rcheck on the source-via patch | 3 | 1.5 |
-| lnta_core_rc | lnta_s11, extraction and signoff's own work | deck | `benches/s11.sp` on the core extracted with resistance (3 runs), DRC, LVS and both extractions | | 4.8 |
-| all | | | | | 108.8 |
+| peplex | leak | command | code solve and AC trim search, leakage alone, both axes, solve, refinement, the duplex run, and the one-cell canceller deck | 3 | 11.2 |
+| peplex | model | command | the model's block simulations (LNTA deck, TIA deck, power sweeps) and one 60 ns receiver transient | 3 | 4.9 |
+| peplex | nf | command | code solve and refinement in the LNTA deck, AC trim search, .noise of the LNTA and canceller at RF harmonics and of the TIAs, folded by the model; at 27 and 85 C the same at the codes for the leakage at 90, 180 and 270 degrees, and again at LO 1.0 GHz with the test code | 9 | 13.4 |
+| peplex | phase | command | AC at RFIN on the LNTA deck: each bank's zero and known code, then the code solved and refined at 24 leakage phases, the supply at the heaviest codes; a 40 ns receiver transient at the code that draws the most, and at tt the leakage at the worst phase off and on | 3 | 6.4 |
+| peplex | rx | command | code solve and AC trim search in the LNTA and TIA decks, operating point, one 60 ns receiver transient with the -60 dBm tone | 3 | 4.7 |
+| peplex | fault inverter_coupling_capacitor_left_out | command | phase on the inverter's patch | 3 | 6.6 |
+| peplex | s11, stab, start, the faults on stab and s11, extraction and signoff's own work | deck | the decks' runs (3, 6 and 6, and 6 and 3 under the faults), the core's extraction, DRC and LVS | | 8.0 |
+| lnta_core | lnta_s11, the deep n-well fault, extraction and signoff's own work | deck | `benches/s11.sp` on the core's extraction (3 runs), DRC, LVS and the fault's LVS | | 0.5 |
+| lnta_core_rc | rcheck | command | operating point and AC at 525 MHz of the LNTA with the core extracted with resistance, and again with the schematic core | 3 | 2.0 |
+| lnta_core_rc | fault cs_source_vias_left_out | command | rcheck on the source-via patch | 3 | 1.8 |
+| lnta_core_rc | lnta_s11, extraction and signoff's own work | deck | `benches/s11.sp` on the core extracted with resistance (3 runs), DRC, LVS and both extractions | | 4.0 |
+| all | | | | | 100.8 |
 
-The sign-off is 8.8 CPU minutes over its budget. The second cut's phase sweep and its fault
-cost 15.6 CPU minutes, the nf bench's runs at LO 1.0 GHz about 3, and the canceller's
-larger netlist about a sixth more in every receiver transient (cgnr 4.9 CPU minutes a run
-against 4.7 in CI 44b252e with 40 ps steps instead of 20). The savings so far are the leak
-bench's 20 ns windows (11.8 against 16.1), the shared bit enables, and the reuse of the
-code in the nf bench's second run. Solving the code on the positive banks first, which
-needs half of the AC reads at the test code, is the next saving. This is unmet and stands
-in `signoff/pending`.
+The sign-off is 0.8 CPU minutes over its budget. The nf bench's runs at the three leakage
+phases cost about 1.8 CPU minutes, and the canceller's fault (6.6 against 8.3) and the
+receiver transients (cgnr 4.5 CPU minutes a run against 4.9 in CI 900a02a) took back more
+than that. Reading only the antenna's noise at the harmonics of the nf bench's LO 1.0 GHz
+run, whose figure needs no contributors, would save about half a minute, going by the time
+that ngspice spent writing the contributions in one nf run at tt, and solving the code on
+the positive banks first, which needs half of the AC reads at the test code, more. This is
+unmet and stands in `signoff/pending`.
 
 ## Getting started
 
@@ -198,7 +216,7 @@ machine's Python 3.11.
 |---|---|---|
 | lnta_core | `circuits/lnta_core.spice`, drawn by `layout/lnta_core.py` | CG device in a deep n-well, CS device of 160 fingers of 5 um and its cascode split about it on metal2 to metal4 buses, poly loads |
 | lnta | `circuits/lnta.spice` | core, the gate resistances of its devices, RFIN DC return sink, CG gate and CS gate bias, C_eq, output DC blocks |
-| canceller | `circuits/canceller.spice` | four banks of 5 bits of complementary current-reuse cells, one bank a sign of each axis; three quadrature stages; bit enables and sign |
+| canceller | `circuits/canceller.spice` | four banks of 5 bits of complementary current-reuse cells, one bank a sign of each axis; an integrator for the Q+ drive, an inverter for the I- drive and an integrator on it for the Q- drive; bit enables and sign |
 | mixer | `circuits/mixer.spice` | four NMOS switches with their gate resistance, and LO drivers; 25 ohm switches on the CG side, 15 ohm on the CS side |
 | tia | `circuits/tia.spice` | two-stage Miller OTA with CMFB (`tia`), CS and trimmed CG versions |
 | combiner | `circuits/combiner.spice` | 0.5 kOhm poly arms, CS polarity swapped |
