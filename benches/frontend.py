@@ -235,9 +235,12 @@ def null_code(rfin, refine=False):
 def null_codes(rfin, leakage=0j, phases=(0,), refine=False):
     """null_code for the leakage turned to each of phases (degrees) against the replica.
 
-    AC is linear, so the reading at a code with the leakage turned is the reading with the
-    leakage in phase plus leakage (its part at RFIN with the canceller off) times the turn
-    less one; one set of zero and axis readings serves every phase.
+    AC is linear, so the reading at a code with the leakage turned is taken as the reading
+    with the leakage in phase plus leakage (its part at RFIN at code zero, replica off)
+    times the turn less one, and one set of zero and axis readings serves every phase. That
+    holds the leakage's part at RFIN fixed, where the cells that a code enables load RFIN and
+    move it by 1 to 2.3% at tt, so a turned phase's residual is known to a few percent of
+    the leakage.
     """
     zeros = {signs: rfin(0, 0, signs) for signs in solve.SIGNS}
     unit_i = {sign: (rfin(sign * KNOWN, 0) - zeros[(sign, 1)]) / (sign * KNOWN) for sign in (1, -1)}

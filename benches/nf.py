@@ -307,6 +307,8 @@ def noise_figure(env, workdir, trim_code=None, emit=True, code=None, phases=()):
     replica, and the NF at that code is printed, with the trim and the TIAs' noise of the
     test code.
     """
+    if phases and code is not None:
+        raise fe.BenchError("the leakage phases need the code solve, not a given code")
     with Session(lnta_deck(env, (0, 0)), workdir, name="nf_lnta") as session:
         turned = {}
         if code is None and phases:

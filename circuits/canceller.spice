@@ -78,7 +78,7 @@ xqm rfin d270 cqs cqsb eq4b eq3b eq2b eq1b eq0b eq4 eq3 eq2 eq1 eq0 vgp vgn vdd 
 * drive transconductor: an NMOS and a PMOS on one current, both driven
 * The kit's NMOS channel noise is about three times the PMOS's for the same g_m, so the PMOS
 * takes the larger share of the g_m. Driving both halves gives twice the g_m of one for the
-* current, and with it half the input-referred noise.
+* current, and with it about half the input-referred noise.
 .subckt canceller_gm in out enb vbs vdd vss params: k=1
 * N half, self-biased through R_F: 40 kOhm for each 0.425 mA settles the gate in 20 ns
 xcn in gn sky130_fd_pr__cap_mim_m3_1 w={16*sqrt(k)} l={16*sqrt(k)}
@@ -92,7 +92,7 @@ xcp in gp sky130_fd_pr__cap_mim_m3_1 w={25*sqrt(k)} l={25*sqrt(k)}
 xrb vbs gp vss sky130_fd_pr__res_high_po w=0.35 l=20
 xsw src enb vdd vdd sky130_fd_pr__pfet_01v8 w={35*k} l=0.15 nf={5*k} ad={10.2*k} as={10.2*k} pd={72.9*k} ps={72.9*k}
 * gm/ID 8 -> 6.9 uA/um at L 0.25, V_SD 0.6 (tt table), 62 um for each 0.425 mA; L 0.25 for
-* an output conductance that keeps the integrators within 3 degrees of quadrature
+* an output conductance that keeps the integrators within 4 degrees of quadrature
 xmp out gp src src sky130_fd_pr__pfet_01v8 w={62*k} l=0.25 nf={10*k}
 + ad={0.899*(10*k+1)} as={0.899*(10*k+1)} pd={6.49*(10*k+1)} ps={6.49*(10*k+1)}
 .ends canceller_gm
