@@ -477,7 +477,8 @@ CI d3aae43).
 The canceller's noise is not cancelled. At the test code it holds 0.57 to 0.63 of the
 antenna's noise at 525 MHz, at the same temperature (E+M, CI d3aae43), nearly all from the
 I+ bank's cells and the replica's own 50 ohm. A drive stage is 125 to 210 ohm
-input-referred at tt, against the replica's 50 ohm, so a leakage phase that needs a large
+input-referred at tt (.noise at the drive nodes, a design deck on d3aae43), against the
+replica's 50 ohm, so a leakage phase that needs a large
 code on the Q+, I- or Q- bank costs more noise figure than the test code does. With the
 leakage at 90, 180 and 270 degrees to the replica the noise figure is 6.43 to 8.29 dB
 (Noise figure, above), and it misses 7 dB at 270 degrees at every point and at 90 and
