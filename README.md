@@ -60,9 +60,9 @@ has the same figures and the curves.
 | lnta_s11, S11 of the extracted LNTA (lnta_core) | at most -7 dB | -8.75 | -8.00 | -8.68 | ss | met |
 | lnta_s11, the same with resistance extracted (lnta_core_rc) | at most -7 dB | -9.08 | -8.23 | -9.07 | ss | met |
 
-The trim moves with the corner. rx, leak, nf and model take the gain at the code that the
+The trim moves with the corner. rx, leak, nf and model run at the code that the
 production trim's search finds from AC readings of the split LNTA and TIA decks (7 at tt,
-11 at ss and 0 at ff). The production trim as the tester runs it, on the whole receiver's
+11 at ss and 0 at ff), so the gain rows are taken there. The production trim as the tester runs it, on the whole receiver's
 transient in cgnr through its simulated tester, finds 5 at tt, 8 at ss and 0 at ff, and
 the CG-noise rejection rows hold at those codes. With the leakage in phase with the
 replica the noise figure meets 7 dB at all nine points, at worst 6.92 dB at ss, 85 C. The
