@@ -101,7 +101,8 @@ of the CG current at full scale on one axis at ss and ff. No bench of the sign-o
 sign pin, and one run that did left the CG current still moving 2 us after the step. The
 Q+ and Q- drives are integrators, so at 1.1 GHz their banks give 0.60 and 0.56 of the I+
 bank's current per unit at tt, and no phase sweep at 1.1 GHz has been run on this circuit.
-The whole sign-off took 100.8 CPU minutes against 100 (below).
+The whole sign-off took 100.8 CPU minutes against 100, and 112.8 in a second run of the
+same circuits (below).
 
 The project adds rows of its own:
 
@@ -182,14 +183,17 @@ work, stands in one row, so the table adds up to the totals.
 | lnta_core_rc | lnta_s11, extraction and signoff's own work | deck | `benches/s11.sp` on the core extracted with resistance (3 runs), DRC, LVS and both extractions | | 4.0 |
 | all | | | | | 100.8 |
 
-The sign-off is 0.8 CPU minutes over its budget. The nf bench's runs at the three leakage
-phases cost about 1.8 CPU minutes, and the canceller's fault (6.6 against 8.3) and the
-receiver transients (cgnr 4.5 CPU minutes a run against 4.9 in CI 900a02a) took back more
-than that. Reading only the antenna's noise at the harmonics of the nf bench's LO 1.0 GHz
-run, whose figure needs no contributors, would save about half a minute, going by the time
-that ngspice spent writing the contributions in one nf run at tt, and solving the code on
-the positive banks first, which needs half of the AC reads at the test code, more. This is
-unmet and stands in `signoff/pending`.
+The sign-off is 0.8 CPU minutes over its budget in that run. A second run of `.ci/run` on
+commit 258d343, whose circuits and benches simulate as those of d3aae43 (it adds comments,
+a docstring and a guard that the runs never reach), printed the same 104 figures and took
+112.8 CPU minutes (104.7, 0.5 and 7.6), cgnr alone 50.3 against 35.6, so the CPU time of
+the same sign-off moves by about a tenth from run to run on this machine. The nf bench's
+runs at the three leakage phases cost about 1.8 CPU minutes. Reading only the antenna's
+noise at the harmonics of the nf bench's LO 1.0 GHz run, whose figure needs no
+contributors, would save about half a minute, going by the time that ngspice spent
+writing the contributions in one nf run at tt, and solving the code on the positive banks
+first, which needs half of the AC reads at the test code, more. This is unmet and stands
+in `signoff/pending`.
 
 ## Getting started
 
