@@ -17,6 +17,7 @@ xsk sdio ibn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 xssw stop vss vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=0.15 ad=1.19 as=1.19 pd=8.78 ps=8.78
 xsp sdrn sdio stop stop sky130_fd_pr__pfet_01v8 w=7.3 l=0.25 ad=2.12 as=2.12 pd=15.2 ps=15.2
 xsrz sdrn sdio vss sky130_fd_pr__res_high_po w=1.41 l=24.3
+* filtered to about 2 MHz
 xsrf sdio vbs vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcsf vbs vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 * the bias block sinks ibp, which this block does not use
@@ -81,6 +82,7 @@ xqm rfin d270 cqs cqsb eq4b eq3b eq2b eq1b eq0b eq4 eq3 eq2 eq1 eq0 vgp vgn vdd 
 * current, and with it about half the input-referred noise.
 .subckt canceller_gm in out enb vbs vdd vss params: k=1
 * N half, self-biased through R_F: 40 kOhm for each 0.425 mA settles the gate in 20 ns
+* through its coupling capacitor the gate sees 0.97 of the drive (tt)
 xcn in gn sky130_fd_pr__cap_mim_m3_1 w={16*sqrt(k)} l={16*sqrt(k)}
 xrf out gn vss sky130_fd_pr__res_high_po w=1.41 l={164/k}
 * gm/ID 6.5 -> 38 uA/um at L 0.25, V_DS 0.6 (tt table), 11.3 um for each 0.425 mA
@@ -89,7 +91,9 @@ xmn out gn vss vss sky130_fd_pr__nfet_01v8 w={11.3*k} l=0.25 nf={2*k}
 * P half, its current mirrored from vbs
 * the coupling capacitor is 15 times the gate's, so the gate sees 0.94 of the drive
 xcp in gp sky130_fd_pr__cap_mim_m3_1 w={25*sqrt(k)} l={25*sqrt(k)}
+* 20 kOhm, whose noise the drive's low impedance shorts
 xrb vbs gp vss sky130_fd_pr__res_high_po w=0.35 l=20
+* enable switch, 40 mV at the stage's current at tt
 xsw src enb vdd vdd sky130_fd_pr__pfet_01v8 w={35*k} l=0.15 nf={5*k} ad={10.2*k} as={10.2*k} pd={72.9*k} ps={72.9*k}
 * gm/ID 8 -> 6.9 uA/um at L 0.25, V_SD 0.6 (tt table), 62 um for each 0.425 mA; L 0.25 for
 * an output conductance that keeps the integrators within 4 degrees of quadrature

@@ -493,14 +493,19 @@ Attempt 2: an inverter for the I- drive
    The I- drive is now the same transconductor into about 1/g_m of res_high_po, AC-coupled
    to VSS, so its gain is flat and holds over the corners, and the Q- drive an integrator on
    the inverter's output. Both halves are at L 0.25, whose lower output conductance keeps
-   the integrators within 4 degrees of quadrature. No drive passes more than two stages, and since the Q+ integrator
-   stops while CQS is set, no code runs more than two. The inverter lags by about 19 degrees
-   against the 1.2 pF on its output, which the solve takes up. Degenerating the N halves by
-   0.25 V was tried on this cut and raised a stage's noise from 125 to 147 ohm, because the
-   PMOS's share grew as the N half's g_m fell. At 1.28 mA (Q+) and 1.15 mA (inverter and Q-)
-   the worst phase is 8.05 dB (tt), 8.29 dB (ss) and 8.25 dB (ff) at 85 C and 7.39 dB at tt,
-   27 C, always at 270 degrees, with the heaviest code of the sweep at 54.05 mW at tt
-   (d3aae43). Kept: it is the best figure within the power row.
+   the integrators within 4 degrees of quadrature. No drive passes more than two stages, and
+   since the Q+ integrator stops while CQS is set, no code runs more than two. The inverter
+   lags by about 19 degrees against the 1.2 pF on its output, which the solve takes up. Two
+   tries at that lag failed: a smaller AC-coupling capacitor under the load resistor (10 and
+   6 pF for 20 pF) made the load more capacitive and the lag 28 and 38 degrees, and 450 ohm
+   of gate bias on the I- bank's cells, for a lead from their coupling capacitors, gave
+   2 degrees, because the bank's bias switch, 1 um wide, sits in series with it.
+   Degenerating the N halves by 0.25 V was tried on this cut and raised a stage's noise from
+   125 to 147 ohm, because the PMOS's share grew as the N half's g_m fell. At 1.28 mA (Q+)
+   and 1.15 mA (inverter and Q-) the worst phase is 8.05 dB (tt), 8.29 dB (ss) and 8.25 dB
+   (ff) at 85 C and 7.39 dB at tt, 27 C, always at 270 degrees, with the heaviest code of
+   the sweep at 54.05 mW at tt (CI d3aae43). Kept: it is the best figure within the power
+   row.
 
 Attempt 3: drive gains of 1.25 to 1.3
    More drive on the three stage-driven banks needs fewer cells for a code, and the stage's
