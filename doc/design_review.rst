@@ -279,8 +279,9 @@ corner that made them.
      - serious
      - Partly fixed. The I- drive is now an inverter of flat gain, and the Q- drive one
        integrator on it: at 1.1 GHz the I-, Q+ and Q- banks' units are 0.96, 0.60 and 0.56
-       of the I+ bank's at tt (AC at RFIN, a design deck run on d3aae43, not kept). No
-       phase sweep at 1.1 GHz has been run on this circuit.
+       of the I+ bank's at tt (AC at RFIN, a design deck run on d3aae43, not kept). At
+       1.1 GHz a leakage phase near 270 degrees needs more than the Q axis's 31 units, so
+       the canceller falls short of 20 dB of baseband rejection there.
      - ``canceller-band`` in ``signoff/pending``.
    * - R31
      - With CEN low the first quadrature stage still drew about 1.95 mA, and the leak
