@@ -531,10 +531,11 @@ on gain and 0.26 to 0.32 dB below the nf bench on noise figure at the three poin
 The Q+ and Q- drives are integrators, so their gain falls with frequency, and at 1.1 GHz
 a unit of the Q+ and Q- banks gives 0.60 and 0.56 of the I+ bank's current at tt, where
 the I- bank's inverter keeps 0.96 (AC at RFIN on d3aae43, a design deck that the project
-does not keep). At 1.1 GHz (LO 1.0 GHz) a leakage phase near 270 degrees needs more than
-the Q axis's 31 units, so the canceller falls short of the 20 dB of baseband rejection
-there. The phase sweep of the sign-off runs with the leakage at 600 MHz only and does not
-show this.
+does not keep). At 1.1 GHz (LO 1.0 GHz), tt and 27 C a leakage phase near 270 degrees
+needs more than the Q axis's 31 units, so the canceller falls short of the 20 dB of
+baseband rejection there (a receiver transient run on 3632c33 outside the sign-off; ss,
+ff and 85 C not run). The phase sweep of the sign-off runs with the leakage at 600 MHz
+only and does not show this.
 
 Drawn core
 ----------

@@ -280,8 +280,9 @@ corner that made them.
      - Partly fixed. The I- drive is now an inverter of flat gain, and the Q- drive one
        integrator on it: at 1.1 GHz the I-, Q+ and Q- banks' units are 0.96, 0.60 and 0.56
        of the I+ bank's at tt (AC at RFIN, a design deck run on d3aae43, not kept). At
-       1.1 GHz a leakage phase near 270 degrees needs more than the Q axis's 31 units, so
-       the canceller falls short of 20 dB of baseband rejection there.
+       1.1 GHz, tt and 27 C a leakage phase near 270 degrees needs more than the Q axis's
+       31 units, so the canceller falls short of 20 dB of baseband rejection there (a
+       receiver transient run on 3632c33 outside the sign-off; ss, ff and 85 C not run).
      - ``canceller-band`` in ``signoff/pending``.
    * - R31
      - With CEN low the first quadrature stage still drew about 1.95 mA, and the leak

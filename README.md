@@ -100,9 +100,10 @@ temperature at its test code, against the 0.5 aimed at, and the macro alone puts
 of the CG current at full scale on one axis at ss and ff. No bench of the sign-off steps a
 sign pin, and one run that did left the CG current still moving 2 us after the step. The
 Q+ and Q- drives are integrators, so at 1.1 GHz their banks give 0.60 and 0.56 of the I+
-bank's current per unit at tt. At 1.1 GHz (LO 1.0 GHz) a leakage phase near 270 degrees
-needs more than the Q axis's 31 units, so the canceller falls short of 20 dB of baseband
-rejection there; the sign-off's phase sweep runs at 600 MHz only and does not show it.
+bank's current per unit at tt. At 1.1 GHz (LO 1.0 GHz), tt and 27 C a leakage phase near
+270 degrees needs more than the Q axis's 31 units, so the canceller falls short of 20 dB
+of baseband rejection there (a receiver transient run on 3632c33 outside the sign-off; ss,
+ff and 85 C not run); the sign-off's phase sweep runs at 600 MHz only and does not show it.
 The whole sign-off took 100.8 CPU minutes against 100, and 112.8 in a second run of the
 same circuits (below).
 
